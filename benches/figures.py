@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import waveform
+from waveform import WaveformError
+
+RELEASE_CURRENT = 100e-6
+SOURCE_LIMIT = 5.0
+SETTLE_LEVEL = 3.3
+SETTLE_HOLD = 50e-9
+PAD_SAMPLE_DELAY = 1e-6
+TRIGGER_WINDOW = 10e-9
+
+
+def warn(message):
+    print(f"figures: {message}", file=sys.stderr)
+
+
+# per-bench figures
+
+def hbm(path, start):
+    t, v_pad, i_pad, ic_npn, ic_pnp, v_src = waveform.read(
+        path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "v_src"])
+    if not v_src[-1] < SOURCE_LIMIT:
+        raise WaveformError(f"v_src is {v_src[-1]:g} V at the end of the record, "
+                            f"the run must last until it is below {SOURCE_LIMIT:g} V")
+
+    scr = np.minimum(ic_npn, ic_pnp)
+    peak = int(np.argmax(i_pad))
+    release = waveform.first_below(t, scr, RELEASE_CURRENT, t[peak])
+    if release is None:
+        warn("the SCR does not release before the end of the record, end values are reported")
+        release_current = i_pad[-1]
+        tail_peak = v_pad[-1]
+    else:
+        release_current = waveform.value_at(t, i_pad, release)
+        tail_peak = waveform.peak(t, v_pad, release, t[-1])
+
+    return [
+        ("peak_pad_v", np.max(v_pad)),
+        ("scr_ma", scr[peak] * 1e3),
+        ("release_ma", release_current * 1e3),
+        ("tail_peak_v", tail_peak),
+    ]
+
+
+def hbm_fast(path, start):
+    t, v_pad = waveform.read(path, ["time", "v_pad"])
+    return [("peak_pad_v", np.max(v_pad))]
+
+
+def turn_on(path, start):
+    t, v_pad, v_ngate, v_vdd = waveform.read(path, ["time", "v_pad", "v_ngate", "v_vdd"])
+    waveform.check_inside(t, start, "start")
+    if t[-1] < start + PAD_SAMPLE_DELAY:
+        raise WaveformError(f"record ends at {t[-1]:g} s, before start + {PAD_SAMPLE_DELAY:g} s")
+
+    settle = waveform.settle_below(t, v_pad, SETTLE_LEVEL, SETTLE_HOLD, start)
+    if settle is None:
+        warn(f"v_pad does not stay below {SETTLE_LEVEL:g} V for {SETTLE_HOLD:g} s, "
+             "the span to the end of the record is reported")
+        settle = t[-1] - start
+
+    overdrive = v_ngate - 0.5 * v_vdd
+    on_begin = waveform.first_above(t, overdrive, 0.0, start)
+    if on_begin is None:
+        on_time = 0.0
+    else:
+        on_end = waveform.crossing(t, overdrive, 0.0, on_begin, rising=False)
+        on_time = (t[-1] if on_end is None else on_end) - on_begin
+
+    return [
+        ("below_3v3_ns", settle * 1e9),
+        ("on_time_ns", on_time * 1e9),
+        ("pad_1us_v", waveform.value_at(t, v_pad, start + PAD_SAMPLE_DELAY)),
+    ]
+
+
+def holding(path, start):
+    t, v_pad, i_pad, ic_npn, ic_pnp = waveform.read(path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp"])
+    waveform.check_inside(t, start, "start")
+
+    scr = np.minimum(ic_npn, ic_pnp)
+    release = waveform.first_below(t, scr, RELEASE_CURRENT, start)
+    if release is None:
+        warn("the SCR does not release before the end of the record, failing values are reported")
+        hold_voltage, hold_current = 0.0, 0.0
+    elif release == start:
+        warn("the SCR is not conducting at the start of the ramp, failing values are reported")
+        hold_voltage, hold_current = 0.0, 0.0
+    else:
+        hold_voltage = waveform.minimum(t, v_pad, start, release)
+        hold_current = waveform.value_at(t, i_pad, release)
+
+    return [("hold_v", hold_voltage), ("hold_ma", hold_current * 1e3)]
+
+
+def supply_transient(path, start):
+    t, i_pt, i_nt, ic_npn, ic_pnp = waveform.read(path, ["time", "i_pt", "i_nt", "ic_npn", "ic_pnp"])
+    waveform.check_inside(t, start, "start")
+
+    trigger = max(waveform.window_average_peak(t, i_pt, TRIGGER_WINDOW, start),
+                  waveform.window_average_peak(t, i_nt, TRIGGER_WINDOW, start))
+    scr = max(waveform.largest_magnitude(t, ic_npn, start, t[-1]),
+              waveform.largest_magnitude(t, ic_pnp, start, t[-1]))
+
+    return [("trigger_ua", trigger * 1e6), ("scr_ma", scr * 1e3)]
+
+
+# the start option is refused, required, or defaults to zero
+BENCHES = {
+    "hbm": (hbm, "refused"),
+    "hbm_fast": (hbm_fast, "refused"),
+    "turn_on": (turn_on, "required"),
+    "holding": (holding, "required"),
+    "supply_step": (supply_transient, "optional"),
+    "power_up": (supply_transient, "optional"),
+    "pad_toggle": (supply_transient, "optional"),
+}
+
+
+def measure(bench, path, start=None):
+    function, start_rule = BENCHES[bench]
+    if start_rule == "refused" and start is not None:
+        raise WaveformError(f"{bench} takes no --start")
+    if start_rule == "required" and start is None:
+        raise WaveformError(f"{bench} needs --start")
+    if start is None:
+        start = 0.0
+
+    figures = [(name, float(value)) for name, value in function(path, start)]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise WaveformError(f"{name} is not a finite number")
+    return figures
+
+
+# command line
+
+def seconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a time in seconds") from None
+    if not math.isfinite(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a time in seconds")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="figures.py", description="Print the sign-off figures of a bench.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--start", type=seconds, help="event start time in seconds")
+    arguments = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        warn("SIGNOFF_DIR is not set")
+        return 1
+    path = Path(folder) / f"{arguments.bench}.txt"
+
+    try:
+        figures = measure(arguments.bench, path, arguments.start)
+    except WaveformError as error:
+        warn(f"{arguments.bench}: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+* druvane_clamp
+.subckt druvane_clamp pad vdd vss
+xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt nt druvane_core
+nscr anode nt pt cathode druvane_scr_device w=50 lac=1.0 dnw=30 dpw=30
+.model druvane_scr_device druvane_scr
+
+* diode spreading, 70 ohm um over each drawn perimeter
+* (the kit's esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square
+* junctions of 100, 200 and 300 um2, so 70 ohm um sits at the high side)
+rpar_d1 pad_bus pad_string 0.167
+rpar_d2 anode_string anode 0.083
+rpar_up pad_bus pad_up 0.333
+rpar_dn pad_bus pad_dn 1.4
+
+* metal, pad to string and scr cathode to the vss bus: 4 squares of met3 and
+* met4 in parallel at 0.047 ohm/sq each way, plus vias
+rpar_pad pad pad_bus 0.1
+rpar_vss cathode vss 0.1
+
+* n-well to substrate junctions of the string wells, from the kit's vertical pnp
+* with emitter and base tied, so only its n-well/substrate junction is left
+* (one unit: a 5.17 um square well, 14.5 fF at zero bias; d1's well 12 x 22 um
+* is about 4 units, d2's 24 x 22 um about 7)
+xwell_n1 vss n1 n1 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=4
+xwell_anode vss anode_string anode_string sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=7
+.ends druvane_clamp

@@ -1,0 +1,320 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import figures
+from waveform import WaveformError
+
+NS = 1e-9
+US = 1e-6
+MA = 1e-3
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        for row in np.column_stack([columns[name] for name in names]):
+            stream.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def piecewise(t, corners):
+    times, values = zip(*corners)
+    return np.interp(t, times, values)
+
+
+def uneven_grid(end, corner_lists, count=300, seed=11):
+    corners = [time for corner_list in corner_lists for time, _ in corner_list]
+    random = np.random.default_rng(seed)
+    return np.unique(np.concatenate(([0.0, end], corners, random.uniform(0.0, end, count))))
+
+
+def build(tmp_path, bench, end, signals):
+    t = uneven_grid(end, signals.values())
+    columns = {"time": t}
+    columns.update({name: piecewise(t, corners) for name, corners in signals.items()})
+    path = tmp_path / f"{bench}.txt"
+    write_wrdata(path, columns)
+    return path
+
+
+def as_dict(figure_list):
+    names = [name for name, _ in figure_list]
+    assert len(names) == len(set(names))
+    return dict(figure_list)
+
+
+# hbm
+
+HBM_SIGNALS = {
+    "v_pad": [(0, 0.0), (1 * NS, 9.0), (5 * NS, 3.0), (200 * NS, 2.0), (250 * NS, 4.5), (400 * NS, 0.5)],
+    "i_pad": [(0, 0.0), (2 * NS, 1.3), (200 * NS, 0.1), (400 * NS, 0.05)],
+    "ic_npn": [(0, 0.0), (2 * NS, 0.8), (302 * NS, 0.0), (400 * NS, 0.0)],
+    "ic_pnp": [(0, 0.0), (2 * NS, 0.5), (202 * NS, 0.0), (400 * NS, 0.0)],
+    "v_src": [(0, 2000.0), (400 * NS, 3.0)],
+}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_hbm_figures(tmp_path, swap):
+    signals = dict(HBM_SIGNALS)
+    if swap:
+        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    result = as_dict(figures.measure("hbm", path))
+
+    # ic_pnp reaches 100 uA at 201.96 ns, where i_pad is 99.51 mA
+    assert list(result) == ["peak_pad_v", "scr_ma", "release_ma", "tail_peak_v"]
+    assert result["peak_pad_v"] == pytest.approx(9.0)
+    assert result["scr_ma"] == pytest.approx(500.0)
+    assert result["release_ma"] == pytest.approx(99.51, rel=1e-6)
+    assert result["tail_peak_v"] == pytest.approx(4.5)
+
+
+def test_hbm_without_release_reports_end_values(tmp_path, capsys):
+    signals = dict(HBM_SIGNALS)
+    signals["ic_pnp"] = [(0, 0.0), (2 * NS, 0.5), (400 * NS, 0.2)]
+    signals["ic_npn"] = [(0, 0.0), (2 * NS, 0.8), (400 * NS, 0.3)]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    result = as_dict(figures.measure("hbm", path))
+
+    assert result["release_ma"] == pytest.approx(50.0)
+    assert result["tail_peak_v"] == pytest.approx(0.5)
+    assert "does not release" in capsys.readouterr().err
+
+
+def test_hbm_refuses_record_that_ends_above_5v(tmp_path):
+    signals = dict(HBM_SIGNALS)
+    signals["v_src"] = [(0, 2000.0), (400 * NS, 5.0)]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    with pytest.raises(WaveformError, match="v_src"):
+        figures.measure("hbm", path)
+
+
+def test_hbm_fast_peak(tmp_path):
+    path = build(tmp_path, "hbm_fast", 100 * NS, {"v_pad": [(0, 0.0), (1 * NS, 7.5), (100 * NS, 1.0)]})
+
+    assert figures.measure("hbm_fast", path) == [("peak_pad_v", pytest.approx(7.5))]
+
+
+# turn_on
+
+TURN_ON_SIGNALS = {
+    "v_pad": [(0, 0.0), (20 * NS, 0.0), (22 * NS, 5.0), (40 * NS, 3.0), (60 * NS, 3.6), (100 * NS, 2.0),
+              (1.1 * US, 1.0), (1.2 * US, 1.0)],
+    "v_ngate": [(0, 0.0), (5 * NS, 1.8), (10 * NS, 0.0), (20 * NS, 0.0), (22 * NS, 1.8), (200 * NS, 1.8),
+                (400 * NS, 0.0), (1.2 * US, 0.0)],
+    "v_vdd": [(0, 1.8), (1.2 * US, 1.8)],
+}
+
+
+def test_turn_on_figures(tmp_path):
+    path = build(tmp_path, "turn_on", 1.2 * US, TURN_ON_SIGNALS)
+
+    result = as_dict(figures.measure("turn_on", path, 20 * NS))
+
+    # the dip below 3.3 V from 37.3 ns to 50 ns is too short, so settling is at 67.5 ns
+    assert result["below_3v3_ns"] == pytest.approx(47.5)
+    assert result["on_time_ns"] == pytest.approx(279.0)
+    assert result["pad_1us_v"] == pytest.approx(1.08)
+
+
+def test_turn_on_gate_compared_with_half_supply(tmp_path):
+    signals = dict(TURN_ON_SIGNALS)
+    signals["v_vdd"] = [(0, 1.8), (100 * NS, 1.8), (300 * NS, 3.6), (1.2 * US, 3.6)]
+    signals["v_ngate"] = [(0, 1.2), (1.2 * US, 1.2)]
+    path = build(tmp_path, "turn_on", 1.2 * US, signals)
+
+    # 1.2 V stays above half of v_vdd until v_vdd reaches 2.4 V at 166.7 ns
+    result = as_dict(figures.measure("turn_on", path, 20 * NS))
+
+    assert result["on_time_ns"] == pytest.approx(146.6667, rel=1e-5)
+
+
+def test_turn_on_gate_still_on_at_end_and_never_on(tmp_path):
+    signals = dict(TURN_ON_SIGNALS)
+    signals["v_ngate"] = [(0, 0.0), (20 * NS, 0.0), (22 * NS, 1.8), (1.2 * US, 1.8)]
+    path = build(tmp_path, "turn_on", 1.2 * US, signals)
+    assert as_dict(figures.measure("turn_on", path, 20 * NS))["on_time_ns"] == pytest.approx(1179.0)
+
+    signals["v_ngate"] = [(0, 0.0), (1.2 * US, 0.85)]
+    path = build(tmp_path, "turn_on", 1.2 * US, signals)
+    assert as_dict(figures.measure("turn_on", path, 20 * NS))["on_time_ns"] == 0.0
+
+
+def test_turn_on_without_settling_reports_span(tmp_path, capsys):
+    signals = dict(TURN_ON_SIGNALS)
+    signals["v_pad"] = [(0, 0.0), (20 * NS, 0.0), (22 * NS, 5.0), (1.2 * US, 3.4)]
+    path = build(tmp_path, "turn_on", 1.2 * US, signals)
+
+    result = as_dict(figures.measure("turn_on", path, 20 * NS))
+
+    assert result["below_3v3_ns"] == pytest.approx(1180.0)
+    assert "does not stay below" in capsys.readouterr().err
+
+
+def test_turn_on_refuses_record_shorter_than_1us(tmp_path):
+    path = build(tmp_path, "turn_on", 1.2 * US, TURN_ON_SIGNALS)
+
+    with pytest.raises(WaveformError, match="before start"):
+        figures.measure("turn_on", path, 250 * NS)
+
+
+# holding
+
+HOLDING_SIGNALS = {
+    "v_pad": [(0, 0.5), (50 * NS, 0.5), (100 * NS, 1.5), (400 * NS, 1.1), (590 * NS, 1.4), (620 * NS, 1.8),
+              (900 * NS, 0.9), (1.1 * US, 0.9)],
+    "i_pad": [(0, 0.0), (100 * NS, 50 * MA), (1.1 * US, 0.0)],
+    "ic_npn": [(0, 0.0), (100 * NS, 30 * MA), (1.1 * US, 0.0)],
+    "ic_pnp": [(0, 0.0), (100 * NS, 20 * MA), (600 * NS, 0.0), (1.1 * US, 0.0)],
+}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_holding_figures(tmp_path, swap):
+    signals = dict(HOLDING_SIGNALS)
+    if swap:
+        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
+    result = as_dict(figures.measure("holding", path, 100 * NS))
+
+    # release at 597.5 ns, lower v_pad before the ramp and after release must not count
+    assert result == {"hold_v": pytest.approx(1.1), "hold_ma": pytest.approx(25.125)}
+
+
+def test_holding_without_release_fails(tmp_path, capsys):
+    signals = dict(HOLDING_SIGNALS)
+    signals["ic_pnp"] = [(0, 0.0), (100 * NS, 20 * MA), (1.1 * US, 10 * MA)]
+    signals["ic_npn"] = [(0, 0.0), (100 * NS, 30 * MA), (1.1 * US, 10 * MA)]
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
+    assert as_dict(figures.measure("holding", path, 100 * NS)) == {"hold_v": 0.0, "hold_ma": 0.0}
+    assert "does not release" in capsys.readouterr().err
+
+
+def test_holding_not_conducting_at_start_fails(tmp_path, capsys):
+    path = build(tmp_path, "holding", 1.1 * US, HOLDING_SIGNALS)
+
+    assert as_dict(figures.measure("holding", path, 700 * NS)) == {"hold_v": 0.0, "hold_ma": 0.0}
+    assert "not conducting" in capsys.readouterr().err
+
+
+# supply_step, power_up, pad_toggle
+
+def supply_signals():
+    return {
+        "i_pt": [(0, 0.0), (4.95 * NS, 0.0), (5.05 * NS, 5 * MA), (6.95 * NS, 5 * MA), (7.05 * NS, 0.0),
+                 (29.95 * NS, 0.0), (30.05 * NS, 1 * MA), (31.95 * NS, 1 * MA), (32.05 * NS, 0.0), (200 * NS, 0.0)],
+        "i_nt": [(0, 0.0), (59.95 * NS, 0.0), (60.05 * NS, -0.5 * MA), (79.95 * NS, -0.5 * MA),
+                 (80.05 * NS, 0.0), (200 * NS, 0.0)],
+        "ic_npn": [(0, 0.0), (5 * NS, -8 * MA), (10 * NS, 0.0), (100 * NS, -3 * MA), (120 * NS, 0.0), (200 * NS, 0.0)],
+        "ic_pnp": [(0, 0.0), (100 * NS, 2 * MA), (120 * NS, 0.0), (200 * NS, 0.0)],
+    }
+
+
+@pytest.mark.parametrize("bench", ["supply_step", "power_up", "pad_toggle"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_supply_figures(tmp_path, bench, swap):
+    signals = supply_signals()
+    if swap:
+        signals["i_pt"], signals["i_nt"] = signals["i_nt"], signals["i_pt"]
+        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    path = build(tmp_path, bench, 200 * NS, signals)
+
+    result = as_dict(figures.measure(bench, path, 20 * NS))
+
+    assert result["trigger_ua"] == pytest.approx(500.0, rel=1e-9)
+    assert result["scr_ma"] == pytest.approx(3.0)
+
+
+def test_supply_start_defaults_to_zero(tmp_path):
+    path = build(tmp_path, "supply_step", 200 * NS, supply_signals())
+
+    result = as_dict(figures.measure("supply_step", path))
+
+    assert result["trigger_ua"] == pytest.approx(1000.0, rel=1e-9)
+    assert result["scr_ma"] == pytest.approx(8.0)
+
+
+def test_start_option_rules(tmp_path):
+    path = build(tmp_path, "hbm", 400 * NS, HBM_SIGNALS)
+
+    with pytest.raises(WaveformError, match="takes no --start"):
+        figures.measure("hbm", path, 0.0)
+    with pytest.raises(WaveformError, match="needs --start"):
+        figures.measure("holding", path)
+
+
+# command
+
+def run(bench, folder, *options):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(BENCHES / "figures.py"), bench, *options],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_command_prints_each_figure_once(tmp_path):
+    build(tmp_path, "power_up", 200 * NS, supply_signals())
+
+    completed = run("power_up", tmp_path, "--start", "20e-9")
+
+    assert completed.returncode == 0, completed.stderr
+    lines = completed.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["trigger_ua", "scr_ma"]
+    for line in lines:
+        assert re.fullmatch(r"\w+ = \S+", line)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(500.0, rel=1e-5)
+
+
+BAD_COMMANDS = {
+    "missing file": None,
+    "missing column": " time v_pad\n 0.0 0.0\n 1.0e-9 1.0\n",
+    "garbled line": " time v_pad i_pt i_nt ic_npn ic_pnp\n 0 0 0 0 0 0\n 1e-9 0 0 -- 0 0\n 2e-8 0 0 0 0 0\n",
+    "nan": " time i_pt i_nt ic_npn ic_pnp\n 0 0 0 0 0\n 1e-9 0 nan 0 0\n 2e-8 0 0 0 0\n",
+    "time not increasing": " time i_pt i_nt ic_npn ic_pnp\n 0 0 0 0 0\n 2e-8 0 0 0 0\n 1e-8 0 0 0 0\n",
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_COMMANDS))
+def test_command_fails_on_bad_waveform(tmp_path, case):
+    if BAD_COMMANDS[case] is not None:
+        (tmp_path / "supply_step.txt").write_text(BAD_COMMANDS[case])
+
+    completed = run("supply_step", tmp_path)
+
+    assert completed.returncode != 0
+    assert completed.stderr.strip()
+    assert " = " not in completed.stdout
+
+
+@pytest.mark.parametrize("options", [["--start", "abc"], ["--start", "nan"], ["--start", "-1e-9"], []])
+def test_command_fails_on_bad_option(tmp_path, options):
+    build(tmp_path, "holding", 1.1 * US, HOLDING_SIGNALS)
+
+    completed = run("holding", tmp_path, *options)
+
+    assert completed.returncode != 0
+    assert " = " not in completed.stdout
+
+
+def test_command_fails_without_signoff_dir():
+    completed = run("hbm_fast", None)
+
+    assert completed.returncode != 0
+    assert "SIGNOFF_DIR" in completed.stderr
