@@ -16,6 +16,7 @@ SETTLE_LEVEL = 3.3
 SETTLE_HOLD = 50e-9
 PAD_SAMPLE_DELAY = 1e-6
 TRIGGER_WINDOW = 10e-9
+GATE_ON_LEVEL = 1.0
 
 
 def warn(message):
@@ -24,10 +25,10 @@ def warn(message):
 
 # per-bench figures
 
-def hbm(path, start):
+def hbm(path, start, discharged=True):
     t, v_pad, i_pad, ic_npn, ic_pnp, v_src = waveform.read(
         path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "v_src"])
-    if not v_src[-1] < SOURCE_LIMIT:
+    if discharged and not v_src[-1] < SOURCE_LIMIT:
         raise WaveformError(f"v_src is {v_src[-1]:g} V at the end of the record, "
                             f"the run must last until it is below {SOURCE_LIMIT:g} V")
 
@@ -50,6 +51,12 @@ def hbm(path, start):
     ]
 
 
+def hbm_recorded(path, start):
+    # recorded runs report a tail that never discharges instead of failing on it
+    t, v_src = waveform.read(path, ["time", "v_src"])
+    return hbm(path, start, discharged=False) + [("source_end_v", v_src[-1])]
+
+
 def hbm_fast(path, start):
     t, v_pad = waveform.read(path, ["time", "v_pad"])
     return [("peak_pad_v", np.max(v_pad))]
@@ -67,7 +74,8 @@ def turn_on(path, start):
              "the span to the end of the record is reported")
         settle = t[-1] - start
 
-    overdrive = v_ngate - 0.5 * v_vdd
+    # near zero the rail and ngate rise together, so the gate also has to pass 1 V
+    overdrive = np.minimum(v_ngate - 0.5 * v_vdd, v_ngate - GATE_ON_LEVEL)
     on_begin = waveform.first_above(t, overdrive, 0.0, start)
     if on_begin is None:
         on_time = 0.0
@@ -117,6 +125,8 @@ def supply_transient(path, start):
 BENCHES = {
     "hbm": (hbm, "refused"),
     "hbm_fast": (hbm_fast, "refused"),
+    "hbm_pnp": (hbm_recorded, "refused"),
+    "hbm_spread": (hbm_recorded, "refused"),
     "turn_on": (turn_on, "required"),
     "holding": (holding, "required"),
     "supply_step": (supply_transient, "optional"),

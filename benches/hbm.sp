@@ -2,9 +2,10 @@ druvane 2 kV human-body-model discharge into the pad, vdd floating
 .include cells/druvane_core.spice
 .include cells/druvane_clamp.spice
 
-* tester: a 2 kV step behind an uncharged 100 pF acts as the charged capacitor,
-* whose voltage is v(held); 1.5 kohm and 1.5 uH give a 2 ns rise
-.param vhbm=2000 lhbm=1.5u
+* tester: a step behind an uncharged 100 pF acts as the charged capacitor, whose
+* voltage is v(held); 1.5 kohm and 1.5 uH give a 2 ns rise, which takes 3% off
+* the peak, so the 2 kV level is charged to 2.06 kV to put 1.33 A into the pad
+.param vhbm=2060 lhbm=1.5u
 vcharge src 0 pwl(0 0 10p {vhbm})
 chbm src held 100p
 rhbm held tester 1.5k

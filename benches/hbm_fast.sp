@@ -3,7 +3,7 @@ druvane human-body-model pulse with a 1 ns rise, vdd floating
 .include cells/druvane_clamp.spice
 
 * tester as in hbm with 0.7 uH, which gives a 1 ns rise into the 1.5 kohm
-.param vhbm=2000 lhbm=0.7u
+.param vhbm=2060 lhbm=0.7u
 vcharge src 0 pwl(0 0 10p {vhbm})
 chbm src held 100p
 rhbm held tester 1.5k

@@ -1,16 +1,17 @@
 * druvane_clamp
-.subckt druvane_clamp pad vdd vss
+.subckt druvane_clamp pad vdd vss spread=1
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt nt druvane_core
 nscr anode nt pt cathode druvane_scr_device w=50 lac=1.0 dnw=30 dpw=30
 .model druvane_scr_device druvane_scr
 
 * diode spreading, 70 ohm um over each drawn perimeter
 * (the kit's esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square
-* junctions of 100, 200 and 300 um2, so 70 ohm um sits at the high side)
-rpar_d1 pad_bus pad_string 0.167
-rpar_d2 anode_string anode 0.083
-rpar_up pad_bus pad_up 0.333
-rpar_dn pad_bus pad_dn 1.4
+* junctions of 100, 200 and 300 um2, so 70 ohm um sits at the high side);
+* spread scales all four for the recorded sensitivity run and is 1 otherwise
+rpar_d1 pad_bus pad_string {0.167*spread}
+rpar_d2 anode_string anode {0.083*spread}
+rpar_up pad_bus pad_up {0.333*spread}
+rpar_dn pad_bus pad_dn {1.4*spread}
 
 * metal, pad to string and scr cathode to the vss bus: 4 squares of met3 and
 * met4 in parallel at 0.047 ohm/sq each way, plus vias

@@ -126,7 +126,8 @@ def test_turn_on_figures(tmp_path):
 
     # the dip below 3.3 V from 37.3 ns to 50 ns is too short, so settling is at 67.5 ns
     assert result["below_3v3_ns"] == pytest.approx(47.5)
-    assert result["on_time_ns"] == pytest.approx(279.0)
+    # ngate passes 1 V at 21.11 ns going up and at 288.89 ns coming down
+    assert result["on_time_ns"] == pytest.approx(267.7778, rel=1e-5)
     assert result["pad_1us_v"] == pytest.approx(1.08)
 
 
@@ -146,11 +147,24 @@ def test_turn_on_gate_still_on_at_end_and_never_on(tmp_path):
     signals = dict(TURN_ON_SIGNALS)
     signals["v_ngate"] = [(0, 0.0), (20 * NS, 0.0), (22 * NS, 1.8), (1.2 * US, 1.8)]
     path = build(tmp_path, "turn_on", 1.2 * US, signals)
-    assert as_dict(figures.measure("turn_on", path, 20 * NS))["on_time_ns"] == pytest.approx(1179.0)
+    assert as_dict(figures.measure("turn_on", path, 20 * NS))["on_time_ns"] == pytest.approx(1178.8889, rel=1e-6)
 
     signals["v_ngate"] = [(0, 0.0), (1.2 * US, 0.85)]
     path = build(tmp_path, "turn_on", 1.2 * US, signals)
     assert as_dict(figures.measure("turn_on", path, 20 * NS))["on_time_ns"] == 0.0
+
+
+def test_turn_on_gate_counted_only_above_one_volt(tmp_path):
+    signals = dict(TURN_ON_SIGNALS)
+    signals["v_vdd"] = [(0, 0.0), (20 * NS, 0.0), (40 * NS, 2.0), (1.2 * US, 2.0)]
+    signals["v_ngate"] = [(0, 0.0), (20 * NS, 0.0), (25 * NS, 0.05), (30 * NS, 0.0),
+                          (40 * NS, 2.0), (500 * NS, 2.0), (520 * NS, 0.0), (1.2 * US, 0.0)]
+    path = build(tmp_path, "turn_on", 1.2 * US, signals)
+
+    # the 50 mV blip while the rail is below 1 V is not the driver firing
+    result = as_dict(figures.measure("turn_on", path, 20 * NS))
+
+    assert result["on_time_ns"] == pytest.approx(510.0 - 35.0)
 
 
 def test_turn_on_without_settling_reports_span(tmp_path, capsys):
