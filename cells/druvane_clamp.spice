@@ -1,6 +1,9 @@
 * druvane_clamp
 .subckt druvane_clamp pad vdd vss spread=1
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt nt druvane_core
+* 50 um wide for 1.33 A; anode to cathode 1.0 um, near the 0.33 + 0.34 um that 5 V
+* diffusion needs across the well edge, for short transit times; well ties 30 um
+* out, so it holds down to about 1 mA and releases with little left on an hbm source
 nscr anode nt pt cathode druvane_scr_device w=50 lac=1.0 dnw=30 dpw=30
 .model druvane_scr_device druvane_scr
 

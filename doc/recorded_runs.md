@@ -1,0 +1,38 @@
+# Recorded runs
+
+These runs sit outside CI. Each is a make target over `runs/recorded.toml`, and each ran at the
+typical corner on the schematic with the SCR model. Their figures are those of `benches/figures.py`
+for the hbm bench, with the source voltage at the end of the record added.
+
+## Vertical PNPs of the string
+
+`make pnp-run` replaces each P+/N-well string junction by the kit's vertical PNP
+(`pnp_05v5_W3p40L3p40`, one 11.56 um2 unit per 11.56 um2 of drawn P+, so 9 for d1 and 17 for d2),
+with its collector on the substrate. The emitter junction is then counted once, by the PNP. The
+PNP's base to collector junction overlaps the well junction already in `druvane_clamp`, which
+counts the string wells' capacitance twice.
+
+| figure | gated bench (no PNP) | with the PNPs |
+|---|---|---|
+| peak pad voltage | 5.39 V | 9.12 V |
+| SCR current at the pad current's peak | 1279 mA | 482 mA |
+| release current at the pad | 0.93 mA | 36.3 mA |
+| tail peak after release | 3.93 V | 9.12 V |
+| source voltage at 2 us | 3.9 V | 9.07 V |
+
+The PNPs divert most of the string current into the substrate at low current, so the SCR reaches
+its own holding current while the pad still carries 36 mA, with 58 V left on the HBM capacitor.
+The pad then charges the rail and settles near 9 V. This is listed as open in `signoff/pending`.
+
+## Spreading estimates at half and twice their value
+
+`make spread-sweep` scales the four diode spreading estimates of `druvane_clamp` (rpar_d1,
+rpar_d2, rpar_up, rpar_dn) together.
+
+| scale | peak pad voltage | release current | tail peak |
+|---|---|---|---|
+| 0.5 | 5.29 V | 0.93 mA | 3.90 V |
+| 1 | 5.39 V | 0.93 mA | 3.93 V |
+| 2 | 5.59 V | 0.93 mA | 3.99 V |
+
+At twice the estimates the peak passes the 5.5 V limit by 90 mV, which is listed as open.
