@@ -7,7 +7,7 @@
         ? (cj0) * (pb) / (1.0 - (mj)) * (1.0 - pow(1.0 - (v) / (pb), 1.0 - (mj))) \
         : (cj0) * ((pb) / (1.0 - (mj)) * (1.0 - pow(0.5, 1.0 - (mj))) \
             + pow(0.5, -1.0 - (mj)) * ((1.0 - 0.5 * (1.0 + (mj))) * ((v) - 0.5 * (pb)) \
-            + (mj) / (4.0 * (pb)) * ((v) * (v) - 0.25 * (pb) * (pb)))))
+            + (mj) / (2.0 * (pb)) * ((v) * (v) - 0.25 * (pb) * (pb)))))
 
 module druvane_scr(a, nt, pt, k);
     inout a, nt, pt, k;
@@ -89,7 +89,7 @@ module druvane_scr(a, nt, pt, k);
     parameter real jbv = 8.2e-5;           // A/um^2, kit ps2nw in ngspice 45 carries 8.2 mA per 100 um^2 at bv
     parameter real tcbv = 9.0e-4;          // 1/K, silicon avalanche near 17 V rises about 0.09 %/K (phonon scattering)
     parameter real mexp = 4.0;             // Miller exponent, 3 to 6 for silicon junctions
-    parameter real mfloor = 1.0e-3;        // smallest 1 - (V/bv)^m, so M stays below 1000
+    parameter real mfloor = 1.0e-3;        // smallest 1 - (V/bv)^m, so M - 1 stays below about x / mfloor
 
     // carriers at the well dopings, P-well 1.6e17 and N-well 4.4e16 cm^-3 from kit cj and pb
     parameter real dn_pw = 14.4;           // cm^2/s, electrons in the P-well, Caughey-Thomas 557 cm^2/Vs x kT/q
@@ -123,7 +123,7 @@ module druvane_scr(a, nt, pt, k);
     real dn, dp, mupw, munw, tau_n, tau_p, beta_n, beta_p;
     real is_a, is_k, is_w, is_n, is_p, ikf_n, ikf_p;
     real cja, cjswa, pba, phpa, cjk, cjswk, pbk, phpk, cjw, cjsww, pbw, phpw;
-    real v1, v2, v3, vr, vrp, x, mult, bvt, ibd0, xbd, xlin, iav;
+    real v1, v2, v3, vr, vrp, x, y, mult, bvt, ibd0, xbd, xlin, iav;
     real e1, e2p, e2n, e3, q2, qb_p, qb_n;
     real itf_p, itr_p, itf_n, itr_n, ib1, ib2, ib3, ij2;
     real qf_p, qr_p, qf_n, qr_n, ga, gk, qj1, qj2, qj3;
@@ -234,7 +234,10 @@ module druvane_scr(a, nt, pt, k);
         xlin = ln(1.0 / ibd0);
         vrp = 0.5 * (vr + sqrt(vr * vr + 1e-4));
         x = pow(vrp / bvt, mexp);
-        mult = x / (0.5 * ((1.0 - x) + sqrt((1.0 - x) * (1.0 - x) + 4.0 * mfloor * mfloor)));
+        // M - 1 = x / max(1 - x, mfloor), smoothed over 0.1 mfloor. Smoothing against zero
+        // instead lets M grow as x (x - 1) / mfloor^2 above bv.
+        y = 1.0 - x - mfloor;
+        mult = x / (mfloor + 0.5 * (y + sqrt(y * y + 0.04 * mfloor * mfloor)));
         iav = ibd0 * limexp(min(xbd, xlin)) + max(xbd - xlin, 0.0)
             + mult * (max(ic_pnp, 0.0) + max(ic_npn, 0.0) + is_w);
 

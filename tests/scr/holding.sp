@@ -13,6 +13,9 @@ option temp=$temp_c
 save v(a) @nscr[ia]
 tran 5n 22u 0 5n
 
+* accepted time steps, 4400 from the 5 ns limit alone
+let run_steps = length(time)
+
 * on-resistance between 0.5 A and 1.33 A of the down ramp
 let v_high = -1
 let v_low = -1
@@ -47,5 +50,6 @@ echo "hold_ma = $&ihold_ma"
 echo "ron_ohm = $&ron"
 echo "v_1a33_v = $&v_high"
 echo "release_end_v = $&vend_meas"
+echo "run_steps = $&run_steps"
 .endc
 .end

@@ -50,7 +50,7 @@ T is `$temperature`, Tnom is 30 C (the kit's tref) and dT = T - Tnom.
 - The high-injection knee Ikf = (w / W) D / (mu_majority Rsh(T)) is the current at which the injected density reaches the well doping.
 - The transport current is I_T = Is (exp(V_E / n Vt) - exp(V_C / n Vt)) / qb, with qb = (1 + sqrt(1 + 4 q2)) / 2 and q2 = Is (exp(V_E / n Vt) + exp(V_C / n Vt) - 2) / Ikf.
 - The base currents are I_B = I_TF / beta + I_TR / br. They follow the stored charge, so the gains hold in high injection.
-- The well junction at reverse bias V_R carries the avalanche current I_av = jbv A_w exp((V_R - BV(T)) / Vt) + (M - 1)(ic_npn + ic_pnp + Is_w), with BV(T) = bv (1 + tcbv dT), M - 1 = x / (1 - x) and x = (V_R / BV)^mexp. The exponential turns linear above 1 A and 1 - x is floored at mfloor, both for Newton.
+- The well junction at reverse bias V_R carries the avalanche current I_av = jbv A_w exp((V_R - BV(T)) / Vt) + (M - 1)(ic_npn + ic_pnp + Is_w), with BV(T) = bv (1 + tcbv dT), M - 1 = x / max(1 - x, mfloor) and x = (V_R / BV)^mexp. The max is smoothed over 0.1 mfloor, so M - 1 stays below about x / mfloor above BV. The exponential turns linear above 1 A so that a Newton step cannot overflow.
 - Each base stores Q_F = tau I_TF and Q_R = tau I_TR, and each junction carries the SPICE depletion charge with the kit's cj, pb, mj, cjsw, php, mjsw and their temperature coefficients.
 - The well region between each emitter and the well junction is a conductance G = w / (Rsh(T) W) + (mu_n + mu_p) Q / W^2 in series with the emitter, where Q is that base's stored charge. Their drop levels off near 2 D / (mu_n + mu_p) once the SCR is latched.
 
@@ -71,7 +71,7 @@ T is `$temperature`, Tnom is 30 C (the kit's tref) and dT = T - Tnom.
 | jbv | 8.2e-5 | A/um^2 | kit diode_ps2nw in ngspice 45 carries 8.2 mA per 100 um^2 at bv |
 | tcbv | 9.0e-4 | 1/K | silicon avalanche near 17 V rises about 0.09 %/K |
 | mexp | 4 | - | Miller exponent, 3 to 6 for silicon junctions |
-| mfloor | 1e-3 | - | keeps M below 1000, numerical |
+| mfloor | 1e-3 | - | floor of 1 - x near BV, numerical |
 | dn_pw | 14.4 | cm^2/s | electrons in the P-well, 557 cm^2/Vs (Caughey-Thomas at 1.6e17 cm^-3 from the kit's N+/P-well cj and pb) x kT/q |
 | dp_nw | 7.8 | cm^2/s | holes in the N-well, 302 cm^2/Vs (Caughey-Thomas at 4.4e16 cm^-3 from the kit's P+/N-well cj and pb) x kT/q |
 | mup_pw, mun_nw | 196, 847 | cm^2/Vs | majority carriers at the same dopings, Caughey-Thomas |
@@ -101,7 +101,7 @@ python3 tests/scr/run.py /tmp/druvane_scr/druvane_scr.osdi /tmp/druvane_scr/run
 | turn_on_double.sp | the same pulse with +1.5 V at pt from 5 ohm, alone and with 0 to -5 V at nt from 500 ohm (Section III-H) |
 | latch.sp | 1.33 A in 2 ns into the anode, 10 mA into pt and out of nt with the same ramp |
 
-Turn-on is the time after which the anode voltage stays within 20 % of its on-state value at 200 ns. Latch time is the time until both collector currents exceed half the anode current. Holding voltage is the lowest anode voltage of the down ramp, and holding current is the anode current there. On-resistance is the slope between 0.5 A and 1.33 A of the down ramp.
+Turn-on is the time after which the anode voltage stays within 20 % of its on-state value at 200 ns. Latch time is the time until both collector currents exceed half the anode current. Holding voltage is the lowest anode voltage of the down ramp, and holding current is the anode current there. On-resistance is the slope between 0.5 A and 1.33 A of the down ramp. Run steps counts the accepted time steps of the holding deck, of which the 5 ns step limit alone sets 4400, so a release that makes the step size collapse fails it.
 
 Figures from the model test, last run:
 
@@ -114,17 +114,19 @@ Figures from the model test, last run:
 | holding current hold_ma (mA) | 58.3 | 44.4 | 33.2 |
 | on-resistance ron_ohm (ohm) | 0.102 | 0.131 | 0.165 |
 | anode voltage at 1.33 A v_1a33_v (V) | 1.549 | 1.701 | 1.883 |
-| turn-on, p-trigger current ton_ns (ns) | 8.6 | 6.4 | 2.5 |
-| turn-on, p-trigger alone ton_ptrig_ns (ns) | 12.6 | 11.4 | 10.9 |
-| turn-on, double trigger ton_double_ns (ns) | 10.7 | 10.2 | 9.6 |
+| holding deck time steps run_steps | 4423 | 4424 | 4424 |
+| turn-on, p-trigger current ton_ns (ns) | 8.63 | 6.47 | 2.47 |
+| turn-on, p-trigger alone ton_ptrig_ns (ns) | 12.61 | 11.35 | 10.89 |
+| turn-on, double trigger ton_double_ns (ns) | 10.75 | 10.21 | 9.59 |
 | latch time latch_ns (ns) | 1.30 | 1.41 | 1.52 |
-| peak anode voltage while latching latch_peak_v (V) | 18.2 | 19.3 | 20.6 |
+| peak anode voltage while latching latch_peak_v (V) | 18.08 | 19.18 | 20.48 |
 
-Every check passes except two, which stay in the test as misses. The holding voltage at 27 C is 1.318 V, below the runner's bound around 1.5 V, and it rises with temperature instead of falling. At its holding point the model is still in high injection with the well junction forward biased, and there the two emitter drops fall by about 1 mV/K each while the subtracted well-junction drop falls by about 3 mV/K.
+Every check passes except two, which stay in the test as misses. The holding voltage at 27 C is 1.318 V, below the runner's bound of 1.35 V to 1.65 V, and it rises with temperature instead of falling. At its holding point the model is still in high injection with the well junction forward biased. Between -40 C and 105 C the anode and cathode junction drops there fall by 0.8 mV/K and 0.6 mV/K, while the well-junction drop, which subtracts, falls by 1.7 mV/K (from 0.93 V to 0.68 V). The emitter contacts, which the model leaves out (see Limits), would give 1.349 V, 1.364 V and 1.385 V at -40 C, 27 C and 105 C, which still rise. The gains follow the temperature laws that ngspice applies to the kit bipolars (tbf1 and tbf2 for the NPN, xtb for the PNP). No omitted or misstated term was found whose physics both adds the missing 0.2 V and makes the holding voltage fall with temperature, so the model is not adjusted to meet either check.
 
 ## Limits
 
 - The on-resistance is the high-injection slope 2 n Vt / I of the two emitter junctions, so it does not fall with width. A clamp that needs less than about 0.1 ohm cannot get it by widening the SCR.
 - The latching peak is set by the avalanche. With 10 mA of trigger current and no other path the anode passes the breakdown voltage before the SCR latches.
+- The emitter contacts and diffusions are not modelled. The kit bipolars with the same emitters carry 62 ohm um^2 (pnp_05v5 W3p40L3p40, 5.38 ohm on 11.56 um^2) and 30 ohm um^2 (npn_05v5 W1p00L1p00 and W1p00L2p00) of emitter resistance, which is 1.24 ohm at the anode and 0.60 ohm at the cathode at the defaults. Placed in series inside the model, they raise the holding voltage at 27 C by 46 mV, the on-resistance to 1.94 ohm and the anode voltage at 1.33 A to 4.06 V, which fails the on-resistance and latch checks. They must be carried wherever the discharge path is budgeted.
 - The P-well sheet resistance is the kit's figure for an isolated P-well, which is likely higher than that of a P-well open to the substrate, so the P-well tie and tap resistances are likely high.
 - The lateral layout is reduced to the four drawn distances. Current spreading under the wells and recombination at the trigger taps are not modelled.
