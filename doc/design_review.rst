@@ -19,17 +19,19 @@ schematic with the SCR model, at the corner named, from the runs named in the la
      - String spreading resistance against pad capacitance: at 1.33 A the string diodes carry ohms,
        not hundredths, and the pad passes 7 V at ss_cold.
      - blocking
-     - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
-       ``druvane_clamp`` (rpar_d1, rpar_d2, rpar_up, rpar_dn). d1 has 420 um and d2 840 um of
-       perimeter. The peak is 5.39 V at tt and 5.48 V at ss_cold, and the pad capacitance 129 fF.
-       With every estimate doubled the peak is 5.59 V, which is listed as open.
+     - Every diode, and the SCR's anode and cathode stripes, has a spreading estimate of
+       70 ohm um over its drawn perimeter in ``druvane_clamp`` (rpar_d1, rpar_d2, rpar_up,
+       rpar_dn, rpar_anode, rpar_cathode). d1 has 420 um and d2 840 um of perimeter. The peak is
+       5.25 V at tt and 5.32 V at ss_cold, and the pad capacitance 143 fF at ss_cold. With every
+       estimate doubled the peak is 5.72 V, which is listed as open.
      - hbm and pad_cap rows; ``make spread-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that
        cannot fire again, so the pad heads for 8 to 10 V.
      - blocking
-     - The SCR's well ties are 30 um from its emitters, so it holds down to about 1 mA. It releases
-       at 0.93 mA at tt with 4 V left on the source, and the tail peaks at 3.9 V. A detector that
+     - The SCR's well ties are 90 um from its emitters, so it holds down to about 1 mA. It releases
+       at 0.81 mA at tt with 4 V left on the source, and the tail peaks at 3.8 V (4.35 V at
+       ss_cold). A detector that
        fires again was tried and dropped (see the design notes). The low holding current costs the
        holding row, which is listed as open.
      - hbm row over the whole discharge (release_ma, tail_peak_v)
@@ -39,7 +41,7 @@ schematic with the SCR model, at the corner named, from the runs named in the la
      - blocking
      - The rail load is 100 pF. The SCR's anode and cathode are 1.0 um apart, near the kit's minimum
        for 5 V diffusion (0.33 um of N-well around the P+ and 0.34 um from the N-well to the N+),
-       which cuts the transit times, and both trigger devices are 240 um wide. The model's
+       which cuts the transit times. The SCR is 150 um wide and both trigger devices are 240 um. The model's
        own test latches it with 1.33 A arriving in 2 ns.
      - hbm at ss_cold; model test latch check
    * - 4
@@ -48,21 +50,21 @@ schematic with the SCR model, at the corner named, from the runs named in the la
      - blocking as first planned
      - below_3v3_ns times the collapse of the pad voltage and requires 50 ns below 3.3 V. The pad
        never passes 3.3 V at any corner. on_time_ns and pad_1us_v are printed, and pad_1us_v is
-       3.34 V at ss_cold, above 3.3 V, as the datasheet states.
+       3.29 V at ss_cold, 10 mV below 3.3 V, as the datasheet states.
      - turn_on row (on_time_ns, pad_1us_v)
    * - 5
      - Vertical PNP of each P+/N-well string diode over the grounded substrate: the string is a
        Darlington, and the release current at the pad grows by its gain.
      - serious
      - Confirmed and not fixed. With each string junction as the kit's vertical pnp the release
-       current at the pad rises from 0.93 mA to 36 mA and the pad is left at 9.1 V at tt. The
+       current at the pad rises from 0.81 mA to 32 mA and the pad is left at 8.7 V at tt. The
        gated benches still omit the pnps, and the case is listed as open.
      - ``make pnp-run``
    * - 6
      - Main-function figure: a share of the pad current reads failures that do not matter.
      - serious
      - clamp_function rows judge the smaller of the two collector currents at the pad current's
-       peak: 1279 mA at tt.
+       peak: 1247 mA at tt.
      - clamp_function_tt, clamp_function
    * - 7
      - Displacement current in the trigger figure: a drain capacitance passes charge through nt on
@@ -80,7 +82,7 @@ schematic with the SCR model, at the corner named, from the runs named in the la
    * - 9
      - Quiescent current read too soon after a pad edge, while the floating string still charges.
      - minor
-     - Each pad level is held for 20 us and the last 1 us is averaged: 1.5 nA at tt.
+     - Each pad level is held for 20 us and the last 1 us is averaged: 4.5 nA at tt.
      - quiescent row
    * - 10
      - Gated benches omit the string's vertical PNPs, so the macro can ship failing the tail.

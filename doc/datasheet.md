@@ -4,7 +4,7 @@ Druvane protects a 1.8 V SerDes pad against positive discharges to VSS (PS mode)
 double-triggered SCR carries the discharge in series with two P+/N-well diodes. An RC detector
 between VDD and VSS fires a three-stage driver on a fast rail edge, and the driver turns on a
 240 um PMOS that pushes current into the SCR's P-well and a 240 um NMOS that pulls current out of
-its N-well. In PS mode VDD floats, and the pad charges it through the pad-to-VDD diode. NS mode
+its N-well. The SCR is 150 um wide. In PS mode VDD floats, and the pad charges it through the pad-to-VDD diode. NS mode
 is clamped by the N+/P-well diode from VSS to the pad.
 
 Every figure here is from the schematic: kit devices, the SCR compact model and the estimated
@@ -26,52 +26,53 @@ The VDD rail must carry at least 100 pF, which every HBM, turn-on and holding fi
 With VDD powered, det sits at VDD, so the source gate is high and the sink gate low, and both
 trigger devices are off. The string floats and the SCR is off. A 500 mV supply step with 2 ns
 edges, a 1 us power-up ramp and 1 GHz pad data with 50 ps edges each leave the trigger current
-below 20 uA and the SCR current below 0.05 mA in the worst of 40 mismatch samples at ss_cold and
+below 20 uA and the SCR current below 0.04 mA in the worst of 40 mismatch samples at ss_cold and
 ff_hot (`signoff run`).
 
 | parameter | condition | value | limit | run |
 |---|---|---|---|---|
-| pad capacitance | 0.9 V, 1 GHz, VDD powered | 129 fF tt, 141 fF ss_cold | at most 250 fF | signoff run |
-| quiescent current, pad plus VDD | 27 C, pad low or high | 1.5 nA | at most 200 nA | signoff run |
+| pad capacitance | 0.9 V, 1 GHz, VDD powered | 131 fF tt, 143 fF ss_cold | at most 250 fF | signoff run |
+| quiescent current, pad plus VDD | 27 C, pad low or high | 4.5 nA | at most 200 nA | signoff run |
 | trigger current, supply step | 1.98 V + 0.5 V, 2 ns edges | 6.3 uA | at most 100 uA | signoff run |
-| trigger current, power-up | 0 to 1.98 V in 1 us | 19.7 uA | at most 100 uA | signoff run |
-| trigger current, pad data | 1 GHz, 50 ps edges, from the pad low | 12.5 uA | at most 100 uA | signoff run |
-| SCR current, pad data | as above | 0.047 mA | at most 1 mA | signoff run |
+| trigger current, power-up | 0 to 1.98 V in 1 us | 19.8 uA | at most 100 uA | signoff run |
+| trigger current, pad data | 1 GHz, 50 ps edges, from the pad low | 10.4 uA | at most 100 uA | signoff run |
+| SCR current, pad data | as above | 0.036 mA | at most 1 mA | signoff run |
 
 ## Discharge
 
 The HBM bench charges 100 pF and discharges it through 1.5 kohm and 1.5 uH, a 2 ns rise, with the
 charge set so that 1.33 A peaks in the pad. The rail and the trigger paths carry the pad for the
-first nanosecond, the SCR latches near 1 ns, and the pad then settles near 4.3 V. When the SCR
+first nanosecond, the SCR latches near 1 ns, and the pad then settles near 4.2 V. When the SCR
 releases near 1 mA, less than 4 V is left on the source.
 
 ![HBM discharge at tt](plots/hbm_tt.png)
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| peak pad voltage | 2 kV HBM, VDD floating | 5.39 V | 5.48 V | 5.42 V | at most 5.5 V | make ps-rows |
-| SCR current at the pad current's peak | as above | 1279 mA | 1252 mA | 1288 mA | at least 100 mA | make ps-rows |
-| release current at the pad | as above | 0.93 mA | 1.23 mA | 0.67 mA | | make ps-rows |
-| tail peak after release | as above | 3.93 V | 4.44 V | 3.32 V | | make ps-rows |
-| peak pad voltage, 1 ns rise | stretch | 6.08 V | 6.17 V | | at most 6 V | signoff sim hbm_fast |
+| peak pad voltage | 2 kV HBM, VDD floating | 5.25 V | 5.32 V | 5.12 V | at most 5.5 V | make ps-rows |
+| SCR current at the pad current's peak | as above | 1247 mA | 1218 mA | 1261 mA | at least 100 mA | make ps-rows |
+| release current at the pad | as above | 0.81 mA | 0.99 mA | 0.60 mA | | make ps-rows |
+| tail peak after release | as above | 3.83 V | 4.35 V | 2.91 V | | make ps-rows |
+| peak pad voltage, 1 ns rise | stretch | 5.97 V | 6.05 V | 5.94 V | at most 6 V | signoff sim hbm_fast |
 | time to below 3.3 V | 0 to 5 V step, 50 ohm, 10 ns rise | 0 ns | 0 ns | 0 ns | at most 15 ns | make ps-rows |
-| pad voltage 1 us into the step | as above | 3.13 V | 3.34 V | 2.86 V | | make ps-rows |
-| holding voltage | 105 C | 2.00 V | 2.00 V | 2.00 V | at least 2.3 V | make ps-rows |
+| detector on-time | as above | 169 ns | 187 ns | 160 ns | | make ps-rows |
+| pad voltage 1 us into the step | as above | 3.06 V | 3.29 V | 2.77 V | | make ps-rows |
+| holding voltage | 105 C | 1.93 V | 1.93 V | 1.93 V | at least 2.3 V | make ps-rows |
 
 In the turn-on step the pad never passes 3.3 V, because the trigger fires while the pad is still
 rising. Once the detector times out the clamp holds the 34 mA of the step by itself, and at
-ss_cold that sustained on-voltage (3.34 V) lies above 3.3 V.
+ss_cold that sustained on-voltage (3.29 V) lies only 10 mV below 3.3 V.
 
 ![Turn-on step at tt](plots/turn_on_tt.png)
 
 ## Limitations
 
-The holding voltage at 105 C is 2.00 V against the specification's 2.3 V. The SCR's well ties are
+The holding voltage at 105 C is 1.93 V against the specification's 2.3 V. The SCR's well ties are
 drawn far from its emitters so that it releases only near 1 mA, which keeps the HBM tail low, and
 at that current the string diodes drop little.
 
 Each P+/N-well string diode is also a vertical PNP into the substrate. With those PNPs in place of
-the diodes (`make pnp-run`) the clamp releases at 36 mA at the pad and the pad is left at 9.1 V
+the diodes (`make pnp-run`) the clamp releases at 32 mA at the pad and the pad is left at 8.7 V
 after the discharge. The benches that judge the rows omit them.
 
 ![HBM tail with the vertical PNPs](plots/hbm_pnp_tt.png)

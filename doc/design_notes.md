@@ -34,16 +34,17 @@ and 80 um, the pad reached 12 V 2 ns into the HBM pulse at tt, with the floating
 SCR needed about 2 ns to latch after the trigger fired, and the 100 pF rail took the pulse until
 then. Wider trigger devices alone only brought it to 6.7 V (1000 and 2000 um). The SCR's anode and
 cathode are now 1.0 um apart, near the minimum for 5 V diffusion, which shortens both transit
-times by about five, and both trigger devices are 240 um. The peak is 5.39 V at tt and 5.48 V at
-ss_cold.
+times by about five, and both trigger devices are 240 um. The peak was then 5.39 V at tt and
+5.48 V at ss_cold with a 50 um SCR.
 
 ## HBM tail left the pad at 8.4 V
 
 With the SCR's well ties 1.3 um from its emitters it held down to about 40 mA and released at
 530 ns with 60 V left on the HBM capacitor. The pad then charged the rail and settled at 8.4 V,
 because the detector, whose det node had followed vdd to 3 V, did not fire again on the slow rise.
-The well ties are now 30 um out (N-well 1 kohm, P-well 2.3 kohm), so the SCR holds down to about
-1 mA. It releases at 0.93 mA at tt with 4 V left on the source, and the tail peaks at 3.9 V.
+The well ties were moved to 30 um for the 50 um SCR (N-well 1 kohm, P-well 2.3 kohm), so the SCR
+holds down to about 1 mA. It released at 0.93 mA at tt with 4 V left on the source, and the tail
+peaked at 3.9 V. The 150 um SCR keeps the same well resistances with ties at 90 um.
 
 ## Holding voltage against the HBM tail (open)
 
@@ -59,17 +60,29 @@ holding voltage. Three attempts were made:
    at 105 C) the pad still settled at 5.85 to 6.1 V, because the lag of a slowly rising rail
    stays below a threshold, and the 1 us power-up ramp then fired the trigger (2.9 mA against
    100 uA). It was reverted.
-3. Well ties at 30 um, the present design: the tail peaks at 3.9 V, and the holding voltage is
-   2.00 V at 105 C (0.8 mA).
+3. Well ties at 30 um on the 50 um SCR: the tail peaks at 3.9 V, and the holding voltage is
+   2.00 V at 105 C (0.8 mA). With the 150 um SCR and its contact estimates (below) it is 1.93 V.
 
-The row stays open with 2.00 V as its figure.
+The row stays open with 1.93 V as its figure.
 
 ## Vertical PNPs of the string (open)
 
 With each string junction simulated as the kit's vertical PNP (`make pnp-run`), the string is a
-Darlington into the substrate. The SCR carries 482 mA at the pad current's peak, the clamp
-releases at 36 mA at the pad instead of 0.93 mA, and the pad is left at 9.1 V. The gated benches
+Darlington into the substrate. The SCR carries 473 mA at the pad current's peak, the clamp
+releases at 32 mA at the pad instead of 0.81 mA, and the pad is left at 8.7 V. The gated benches
 omit these PNPs, so the case is listed as open.
+
+## SCR contacts missing from the discharge path
+
+The SCR model carries no emitter contact or diffusion resistance, and the kit's own bipolars put
+62 ohm um2 on a P+ emitter and 30 ohm um2 on an N+ one. Scaled by area that is 1.24 and 0.60 ohm
+on a 50 um SCR, which would leave it near 4 V at 1.33 A. The SCR's anode and cathode stripes now
+take the string diodes' rule instead, 70 ohm um over each stripe's perimeter, as rpar_anode and
+rpar_cathode in `druvane_clamp`. With 0.69 ohm each the 50 um SCR peaked at 6.06 V at tt and
+6.14 V at ss_cold. The SCR is now 150 um wide (0.23 ohm each, ties at 90 um), and the peak is
+5.25 V at tt and 5.32 V at ss_cold. The area scaling of the kit's bipolars is not used, because a
+stripe of that width is contacted along its length. That choice is an estimate, and the spread
+sweep doubles it with the others.
 
 ## Sign-off refuses the VDD-floating benches
 

@@ -14,25 +14,25 @@ counts the string wells' capacitance twice.
 
 | figure | gated bench (no PNP) | with the PNPs |
 |---|---|---|
-| peak pad voltage | 5.39 V | 9.12 V |
-| SCR current at the pad current's peak | 1279 mA | 482 mA |
-| release current at the pad | 0.93 mA | 36.3 mA |
-| tail peak after release | 3.93 V | 9.12 V |
-| source voltage at 2 us | 3.9 V | 9.07 V |
+| peak pad voltage | 5.25 V | 8.74 V |
+| SCR current at the pad current's peak | 1247 mA | 473 mA |
+| release current at the pad | 0.81 mA | 32.1 mA |
+| tail peak after release | 3.83 V | 8.74 V |
+| source voltage at 2 us | 3.81 V | 8.68 V |
 
 The PNPs divert most of the string current into the substrate at low current, so the SCR reaches
-its own holding current while the pad still carries 36 mA, with 58 V left on the HBM capacitor.
-The pad then charges the rail and settles near 9 V. This is listed as open in `signoff/pending`.
+its own holding current while the pad still carries 32 mA, with 51 V left on the HBM capacitor.
+The pad then charges the rail and settles near 8.7 V. This is listed as open in `signoff/pending`.
 
 ## Spreading estimates at half and twice their value
 
-`make spread-sweep` scales the four diode spreading estimates of `druvane_clamp` (rpar_d1,
-rpar_d2, rpar_up, rpar_dn) together.
+`make spread-sweep` scales the six spreading estimates of `druvane_clamp` (rpar_d1, rpar_d2,
+rpar_up, rpar_dn, rpar_anode, rpar_cathode) together.
 
 | scale | peak pad voltage | release current | tail peak |
 |---|---|---|---|
-| 0.5 | 5.29 V | 0.93 mA | 3.90 V |
-| 1 | 5.39 V | 0.93 mA | 3.93 V |
-| 2 | 5.59 V | 0.93 mA | 3.99 V |
+| 0.5 | 5.19 V | 0.81 mA | 3.75 V |
+| 1 | 5.25 V | 0.81 mA | 3.83 V |
+| 2 | 5.72 V | 0.81 mA | 3.94 V |
 
-At twice the estimates the peak passes the 5.5 V limit by 90 mV, which is listed as open.
+At twice the estimates the peak passes the 5.5 V limit by 0.22 V, which is listed as open.
