@@ -12,18 +12,11 @@ sys.path.insert(0, str(BENCHES))
 
 import figures
 from waveform import WaveformError
+from wrdata_file import write_wrdata
 
 NS = 1e-9
 US = 1e-6
 MA = 1e-3
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        for row in np.column_stack([columns[name] for name in names]):
-            stream.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def piecewise(t, corners):
@@ -98,6 +91,19 @@ def test_hbm_refuses_record_that_ends_above_5v(tmp_path):
     signals["v_src"] = [(0, 2000.0), (400 * NS, 5.0)]
     path = build(tmp_path, "hbm", 400 * NS, signals)
 
+    with pytest.raises(WaveformError, match="v_src"):
+        figures.measure("hbm", path)
+
+
+def test_recorded_hbm_reports_a_source_left_charged(tmp_path):
+    signals = dict(HBM_SIGNALS)
+    signals["v_src"] = [(0, 2000.0), (400 * NS, 8.7)]
+    path = build(tmp_path, "hbm_pnp", 400 * NS, signals)
+
+    result = as_dict(figures.measure("hbm_pnp", path))
+
+    assert result["source_end_v"] == pytest.approx(8.7)
+    assert result["release_ma"] == pytest.approx(99.51, rel=1e-6)
     with pytest.raises(WaveformError, match="v_src"):
         figures.measure("hbm", path)
 

@@ -8,17 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import waveform
 from waveform import WaveformError
+from wrdata_file import write_wrdata
 
 NS = 1e-9
 MA = 1e-3
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        for row in np.column_stack([columns[name] for name in names]):
-            stream.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def uneven_grid(end, corners, count=400, seed=7):
