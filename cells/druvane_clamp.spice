@@ -1,4 +1,3 @@
-* druvane_clamp
 .subckt druvane_clamp pad vdd vss spread=1
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt nt druvane_core
 * 150 um wide, so its contacts and its own drop stay small at 1.33 A; anode to
@@ -25,6 +24,9 @@ rpar_cathode cathode_scr cathode {0.232*spread}
 * met4 in parallel at 0.047 ohm/sq each way, plus vias
 rpar_pad pad pad_bus 0.1
 rpar_vss cathode vss 0.1
+
+* pad metal inside the macro
+cwire_pad pad_bus vss 30f
 
 * n-well to substrate junctions of the string wells, from the kit's vertical pnp
 * with emitter and base tied, so only its n-well/substrate junction is left

@@ -1,4 +1,3 @@
-* druvane_detector
 .subckt druvane_detector vdd vss det
 * 150 kohm and 1 pF give about 150 ns, above the 100 ns the turn-on window needs
 xr vdd det vss sky130_fd_pr__res_high_po w=0.35 l=150 mult=1 m=1

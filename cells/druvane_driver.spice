@@ -1,4 +1,3 @@
-* druvane_driver
 .subckt druvane_driver vdd vss det pgate ngate
 * inv1 is skewed high so that det must lag vdd by about a pfet threshold
 xp1 fire det vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=27.2 ps=27.2 mult=1 m=1

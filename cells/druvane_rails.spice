@@ -1,4 +1,3 @@
-* druvane_rails
 .subckt druvane_rails pad_up pad_dn vdd vss
 * charges the floating rail and feeds the trigger path, about 40 fF at 0.9 V
 xup pad_up vdd sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=210 rs_int=0 mult=1 m=1

@@ -1,4 +1,3 @@
-* druvane_string
 .subckt druvane_string pad n1 anode
 * d1: 20 stripes of 0.5 x 10 um, 420 um of perimeter for its spreading
 * resistance, small area to keep the pad capacitance down

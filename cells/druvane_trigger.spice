@@ -1,4 +1,3 @@
-* druvane_trigger
 .subckt druvane_trigger vdd vss pgate ngate pt nt
 * 40 fingers of 6 um each: tens of mA into each well with 2 to 3 V on the
 * floating rail, so the scr latches before the pad passes 5.5 V

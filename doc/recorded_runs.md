@@ -20,7 +20,12 @@ counts the string wells' capacitance twice.
 | tail peak after release | 3.83 V | 8.74 V |
 | source voltage at 2 us | 3.81 V | 8.68 V |
 
-The PNPs divert most of the string current into the substrate at low current, so the SCR reaches
+The kit's PNP model carries its own emitter and base resistances (5.38 and 73 ohm for one unit)
+and a high-injection knee of 0.39 mA a unit, on top of the clamp's spreading estimates, so at the
+HBM peak this string drops about 3 V more than the diodes and the latched pad sits near 8.5 V.
+That part of the result reflects the bipolar model's fit at ampere currents more than the vertical
+transport. The tail is the transport's doing. The PNPs divert most of the string current into the
+substrate at low current, so the SCR reaches
 its own holding current while the pad still carries 32 mA, with 51 V left on the HBM capacitor.
 The pad then charges the rail and settles near 8.7 V. This is listed as open in `signoff/pending`.
 
