@@ -22,7 +22,7 @@ schematic with the SCR model, at the corner named, from the runs named in the la
      - Every diode, and the SCR's anode and cathode stripes, has a spreading estimate of
        70 ohm um over its drawn perimeter in ``druvane_clamp`` (rpar_d1, rpar_d2, rpar_up,
        rpar_dn, rpar_anode, rpar_cathode). d1 has 420 um and d2 840 um of perimeter. The peak is
-       5.25 V at tt and 5.32 V at ss_cold, and the pad capacitance 143 fF at ss_cold. With every
+       5.22 V at tt and 5.37 V at ss_cold, and the pad capacitance 175 fF at ss_cold. With every
        estimate doubled the peak is 5.72 V, which is listed as open.
      - hbm and pad_cap rows; ``make spread-sweep``
    * - 2
@@ -30,7 +30,7 @@ schematic with the SCR model, at the corner named, from the runs named in the la
        cannot fire again, so the pad heads for 8 to 10 V.
      - blocking
      - The SCR's well ties are 90 um from its emitters, so it holds down to about 1 mA. It releases
-       at 0.81 mA at tt with 4 V left on the source, and the tail peaks at 3.8 V (4.35 V at
+       at 0.82 mA at tt with 4 V left on the source, and the tail peaks at 3.8 V (4.35 V at
        ss_cold). A detector that
        fires again was tried and dropped (see the design notes). The low holding current costs the
        holding row, which is listed as open.
@@ -57,7 +57,7 @@ schematic with the SCR model, at the corner named, from the runs named in the la
        Darlington, and the release current at the pad grows by its gain.
      - serious
      - Confirmed and not fixed. With each string junction as the kit's vertical pnp the release
-       current at the pad rises from 0.81 mA to 32 mA and the pad is left at 8.7 V at tt. The
+       current at the pad rises from 0.82 mA to 32 mA and the pad is left at 8.7 V at tt. The
        gated benches still omit the pnps, and the case is listed as open.
      - ``make pnp-run``
    * - 6

@@ -30,11 +30,11 @@ extracted netlist. The HBM pulse has a 2 ns rise and a 1.33 A peak.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| peak pad voltage, 2 kV HBM | at most 5.5 V | 5.25 V | 5.32 V | 5.12 V | make ps-rows |
-| SCR latched under HBM (smaller collector current) | at least 100 mA | 1247 mA | 1218 mA | 1261 mA | make ps-rows |
+| peak pad voltage, 2 kV HBM | at most 5.5 V | 5.22 V | 5.37 V | 5.01 V | make ps-rows |
+| SCR latched under HBM (smaller collector current) | at least 100 mA | 1247 mA | 1217 mA | 1261 mA | make ps-rows |
 | turn-on, pad below 3.3 V | at most 15 ns | 0 ns | 0 ns | 0 ns | make ps-rows |
 | holding voltage at 105 C | at least 2.3 V | 1.93 V | 1.93 V | 1.93 V | make ps-rows (unmet) |
-| pad capacitance at 0.9 V, 1 GHz | at most 250 fF | 131 fF | 143 fF | 119 fF | signoff run |
+| pad capacitance at 0.9 V, 1 GHz | at most 250 fF | 163 fF | 175 fF | 151 fF | signoff run |
 | quiescent current, 27 C | at most 200 nA | 4.5 nA | | | signoff run |
 
 The false-trigger rows are judged at ss_cold and ff_hot over 40 fixed-seed mismatch samples with
@@ -42,9 +42,9 @@ VDD at 1.98 V. The worst sample of each, from `signoff run`:
 
 | stimulus | trigger current (limit 100 uA) | SCR current (limit 1 mA) |
 |---|---|---|
-| 500 mV supply step, 2 ns edges | 6.3 uA (ss_cold) | 1.6e-4 mA (ff_hot) |
-| 1 us power-up ramp | 19.8 uA (ff_hot) | 1.6e-6 mA (ff_hot) |
-| 1 GHz pad data, 50 ps edges | 10.4 uA (ff_hot) | 0.036 mA (ff_hot) |
+| 500 mV supply step, 2 ns edges | 6.3 uA (ss_cold) | 1.7e-4 mA (ff_hot) |
+| 1 us power-up ramp | 27.2 uA (ff_hot) | 1.7e-6 mA (ff_hot) |
+| 1 GHz pad data, 50 ps edges | 11.7 uA (ff_hot) | 0.041 mA (ff_hot) |
 
 Open items, with their reasons and best figures, are listed in `signoff/pending`, which CI prints.
 The holding row is unmet and the string's vertical PNPs, which the gated benches omit, leave the

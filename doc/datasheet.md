@@ -26,17 +26,17 @@ The VDD rail must carry at least 100 pF, which every HBM, turn-on and holding fi
 With VDD powered, det sits at VDD, so the source gate is high and the sink gate low, and both
 trigger devices are off. The string floats and the SCR is off. A 500 mV supply step with 2 ns
 edges, a 1 us power-up ramp and 1 GHz pad data with 50 ps edges each leave the trigger current
-below 20 uA and the SCR current below 0.04 mA in the worst of 40 mismatch samples at ss_cold and
+below 30 uA and the SCR current below 0.05 mA in the worst of 40 mismatch samples at ss_cold and
 ff_hot (`signoff run`).
 
 | parameter | condition | value | limit | run |
 |---|---|---|---|---|
-| pad capacitance | 0.9 V, 1 GHz, VDD powered | 131 fF tt, 143 fF ss_cold | at most 250 fF | signoff run |
+| pad capacitance | 0.9 V, 1 GHz, VDD powered | 163 fF tt, 175 fF ss_cold | at most 250 fF | signoff run |
 | quiescent current, pad plus VDD | 27 C, pad low or high | 4.5 nA | at most 200 nA | signoff run |
 | trigger current, supply step | 1.98 V + 0.5 V, 2 ns edges | 6.3 uA | at most 100 uA | signoff run |
-| trigger current, power-up | 0 to 1.98 V in 1 us | 19.8 uA | at most 100 uA | signoff run |
-| trigger current, pad data | 1 GHz, 50 ps edges, from the pad low | 10.4 uA | at most 100 uA | signoff run |
-| SCR current, pad data | as above | 0.036 mA | at most 1 mA | signoff run |
+| trigger current, power-up | 0 to 1.98 V in 1 us | 27.2 uA | at most 100 uA | signoff run |
+| trigger current, pad data | 1 GHz, 50 ps edges, from the pad low | 11.7 uA | at most 100 uA | signoff run |
+| SCR current, pad data | as above | 0.041 mA | at most 1 mA | signoff run |
 
 ## Discharge
 
@@ -49,13 +49,13 @@ releases near 1 mA, less than 4 V is left on the source.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| peak pad voltage | 2 kV HBM, VDD floating | 5.25 V | 5.32 V | 5.12 V | at most 5.5 V | make ps-rows |
-| SCR current at the pad current's peak | as above | 1247 mA | 1218 mA | 1261 mA | at least 100 mA | make ps-rows |
-| release current at the pad | as above | 0.81 mA | 0.99 mA | 0.60 mA | | make ps-rows |
+| peak pad voltage | 2 kV HBM, VDD floating | 5.22 V | 5.37 V | 5.01 V | at most 5.5 V | make ps-rows |
+| SCR current at the pad current's peak | as above | 1247 mA | 1217 mA | 1261 mA | at least 100 mA | make ps-rows |
+| release current at the pad | as above | 0.82 mA | 0.99 mA | 0.60 mA | | make ps-rows |
 | tail peak after release | as above | 3.83 V | 4.35 V | 2.91 V | | make ps-rows |
-| peak pad voltage, 1 ns rise | stretch | 5.97 V | 6.05 V | 5.94 V | at most 6 V | signoff sim hbm_fast |
+| peak pad voltage, 1 ns rise | stretch | 6.02 V | 6.02 V | 5.93 V | at most 6 V | signoff sim hbm_fast |
 | time to below 3.3 V | 0 to 5 V step, 50 ohm, 10 ns rise | 0 ns | 0 ns | 0 ns | at most 15 ns | make ps-rows |
-| detector on-time | as above | 169 ns | 187 ns | 160 ns | | make ps-rows |
+| detector on-time | as above | 170 ns | 188 ns | 161 ns | | make ps-rows |
 | pad voltage 1 us into the step | as above | 3.06 V | 3.29 V | 2.77 V | | make ps-rows |
 | holding voltage | 105 C | 1.93 V | 1.93 V | 1.93 V | at least 2.3 V | make ps-rows |
 

@@ -69,7 +69,7 @@ The row stays open with 1.93 V as its figure.
 
 With each string junction simulated as the kit's vertical PNP (`make pnp-run`), the string is a
 Darlington into the substrate. The SCR carries 473 mA at the pad current's peak, the clamp
-releases at 32 mA at the pad instead of 0.81 mA, and the pad is left at 8.7 V. The gated benches
+releases at 32 mA at the pad instead of 0.82 mA, and the pad is left at 8.7 V. The gated benches
 omit these PNPs, so the case is listed as open.
 
 ## SCR contacts missing from the discharge path
@@ -80,7 +80,7 @@ on a 50 um SCR, which would leave it near 4 V at 1.33 A. The SCR's anode and cat
 take the string diodes' rule instead, 70 ohm um over each stripe's perimeter, as rpar_anode and
 rpar_cathode in `druvane_clamp`. With 0.69 ohm each the 50 um SCR peaked at 6.06 V at tt and
 6.14 V at ss_cold. The SCR is now 150 um wide (0.23 ohm each, ties at 90 um), and the peak is
-5.25 V at tt and 5.32 V at ss_cold. The area scaling of the kit's bipolars is not used, because a
+5.22 V at tt and 5.37 V at ss_cold with the core's wire loads in place. The area scaling of the kit's bipolars is not used, because a
 stripe of that width is contacted along its length. That choice is an estimate, and the spread
 sweep doubles it with the others.
 

@@ -14,11 +14,11 @@ counts the string wells' capacitance twice.
 
 | figure | gated bench (no PNP) | with the PNPs |
 |---|---|---|
-| peak pad voltage | 5.25 V | 8.74 V |
-| SCR current at the pad current's peak | 1247 mA | 473 mA |
-| release current at the pad | 0.81 mA | 32.1 mA |
-| tail peak after release | 3.83 V | 8.74 V |
-| source voltage at 2 us | 3.81 V | 8.68 V |
+| peak pad voltage | 5.22 V | 8.69 V |
+| SCR current at the pad current's peak | 1247 mA | 472 mA |
+| release current at the pad | 0.82 mA | 32.1 mA |
+| tail peak after release | 3.83 V | 8.69 V |
+| source voltage at 2 us | 3.81 V | 8.63 V |
 
 The kit's PNP model carries its own emitter and base resistances (5.38 and 73 ohm for one unit)
 and a high-injection knee of 0.39 mA a unit, on top of the clamp's spreading estimates, so at the
@@ -36,8 +36,10 @@ rpar_up, rpar_dn, rpar_anode, rpar_cathode) together.
 
 | scale | peak pad voltage | release current | tail peak |
 |---|---|---|---|
-| 0.5 | 5.19 V | 0.81 mA | 3.75 V |
-| 1 | 5.25 V | 0.81 mA | 3.83 V |
-| 2 | 5.72 V | 0.81 mA | 3.94 V |
+| 0.5 | 5.22 V | 0.82 mA | 3.75 V |
+| 1 | 5.22 V | 0.82 mA | 3.83 V |
+| 2 | 5.72 V | 0.82 mA | 3.94 V |
 
-At twice the estimates the peak passes the 5.5 V limit by 0.22 V, which is listed as open.
+At twice the estimates the peak passes the 5.5 V limit by 0.22 V, which is listed as open. At half
+them the peak does not fall, because it comes before the SCR has latched, while the rail and the
+trigger paths carry the pad.
