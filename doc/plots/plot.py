@@ -17,6 +17,19 @@ def load(folder, bench, names):
     return waveform.read(files[0], names)
 
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def label(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(loc="lower right")
+    axis.set_title(title)
+
+
 def hbm_plot(runs, out):
     t, v_pad, i_pad = load(runs / "hbm", "hbm", ["time", "v_pad", "i_pad"])
     figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4))
@@ -38,9 +51,7 @@ def hbm_plot(runs, out):
     whole.set_title("whole discharge")
 
     figure.suptitle("2 kV HBM, 1.33 A peak, vdd floating, schematic at tt")
-    figure.tight_layout()
-    figure.savefig(out / "hbm_tt.png", dpi=90)
-    plt.close(figure)
+    save(figure, out / "hbm_tt.png")
 
 
 def turn_on_plot(runs, out):
@@ -51,13 +62,8 @@ def turn_on_plot(runs, out):
     axis.plot(t * 1e9, v_ngate, label="ngate")
     axis.axhline(3.3, color="grey", linestyle=":", linewidth=1)
     axis.set_xlim(0, 100)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("voltage (V)")
-    axis.legend(loc="lower right")
-    axis.set_title("0 to 5 V step through 50 ohm, 10 ns rise, schematic at tt")
-    figure.tight_layout()
-    figure.savefig(out / "turn_on_tt.png", dpi=90)
-    plt.close(figure)
+    label(axis, "time (ns)", "voltage (V)", "0 to 5 V step through 50 ohm, 10 ns rise, schematic at tt")
+    save(figure, out / "turn_on_tt.png")
 
 
 def pnp_plot(runs, out):
@@ -67,13 +73,8 @@ def pnp_plot(runs, out):
     axis.plot(t * 1e6, v_pad, label="gated benches (no vertical pnp)")
     axis.plot(t_pnp * 1e6, v_pnp, label="string diodes as vertical pnps")
     axis.axhline(5.5, color="grey", linestyle=":", linewidth=1)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("pad voltage (V)")
-    axis.legend(loc="lower right")
-    axis.set_title("HBM tail with the string's vertical pnps, schematic at tt")
-    figure.tight_layout()
-    figure.savefig(out / "hbm_pnp_tt.png", dpi=90)
-    plt.close(figure)
+    label(axis, "time (us)", "pad voltage (V)", "HBM tail with the string's vertical pnps, schematic at tt")
+    save(figure, out / "hbm_pnp_tt.png")
 
 
 if __name__ == "__main__":
