@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the
-specification and the plan alone. A second review of the plan followed and added four cases.
-Each finding below is held to a test or a recorded run. Figures quoted here come from the
+The review of the plan found the faults below, each with a failing case, before design work
+began, and a second review of the plan added four more (10 to 13). Each finding is held to a test
+or a recorded run. Figures quoted here come from the
 schematic with the SCR model, at the corner named, from the runs named in the last column.
 
 .. list-table::
