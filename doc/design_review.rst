@@ -3,8 +3,8 @@ Design review
 
 The review of the plan found the faults below, each with a failing case, before design work
 began, and a second review of the plan added four more (10 to 13). Each finding is held to a test
-or a recorded run. Figures quoted here come from the
-schematic with the SCR model, at the corner named, from the runs named in the last column.
+or a recorded run. Figures quoted here come from the schematic with the SCR model, at the corner
+named, from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
