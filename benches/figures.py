@@ -43,18 +43,20 @@ def hbm(path, start, discharged=True):
         release_current = waveform.value_at(t, i_pad, release)
         tail_peak = waveform.peak(t, v_pad, release, t[-1])
 
-    return [
+    figures = [
         ("peak_pad_v", np.max(v_pad)),
         ("scr_ma", scr[peak] * 1e3),
         ("release_ma", release_current * 1e3),
         ("tail_peak_v", tail_peak),
     ]
+    if not discharged:
+        figures.append(("source_end_v", v_src[-1]))
+    return figures
 
 
 def hbm_recorded(path, start):
     # recorded runs report a tail that never discharges instead of failing on it
-    t, v_src = waveform.read(path, ["time", "v_src"])
-    return hbm(path, start, discharged=False) + [("source_end_v", v_src[-1])]
+    return hbm(path, start, discharged=False)
 
 
 def hbm_fast(path, start):
