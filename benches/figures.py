@@ -16,18 +16,39 @@ SETTLE_LEVEL = 3.3
 SETTLE_HOLD = 50e-9
 PAD_SAMPLE_DELAY = 1e-6
 TRIGGER_WINDOW = 10e-9
+HOLD_TRIGGER_LIMIT = 100e-6
 GATE_ON_LEVEL = 1.0
+KICK_LENGTH = 10e-9
+LATCHUP_DELAY = 1e-6
 
 
 def warn(message):
     print(f"figures: {message}", file=sys.stderr)
 
 
+# trigger current
+
+# only current into pt and out of nt counts, since m_tie draws current out of
+# pt while the trigger is off and that is a shunt, not a trigger
+
+def trigger_peak(t, i_pt, i_nt, start):
+    # a window whose average flows the other way carries no trigger current
+    return max(0.0,
+               waveform.window_average_peak(t, i_pt, TRIGGER_WINDOW, start),
+               waveform.window_average_peak(t, -i_nt, TRIGGER_WINDOW, start))
+
+
+def trigger_before(t, i_pt, i_nt, end):
+    return max(0.0,
+               waveform.window_average(t, i_pt, TRIGGER_WINDOW, end),
+               waveform.window_average(t, -i_nt, TRIGGER_WINDOW, end))
+
+
 # per-bench figures
 
 def hbm(path, start, discharged=True):
-    t, v_pad, i_pad, ic_npn, ic_pnp, v_src = waveform.read(
-        path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "v_src"])
+    t, v_pad, i_pad, ic_npn, ic_pnp, v_src, v_det, v_vdd = waveform.read(
+        path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "v_src", "v_det", "v_vdd"])
     if discharged and not v_src[-1] < SOURCE_LIMIT:
         raise WaveformError(f"v_src is {v_src[-1]:g} V at the end of the record, "
                             f"the run must last until it is below {SOURCE_LIMIT:g} V")
@@ -43,11 +64,17 @@ def hbm(path, start, discharged=True):
         release_current = waveform.value_at(t, i_pad, release)
         tail_peak = waveform.peak(t, v_pad, release, t[-1])
 
+    hold_end = waveform.first_above(t, v_det - 0.5 * v_vdd, 0.0, t[peak])
+    if hold_end is None:
+        warn("the hold does not let det go before the end of the record, the record's length is reported")
+        hold_end = t[-1]
+
     figures = [
         ("peak_pad_v", np.max(v_pad)),
         ("scr_ma", scr[peak] * 1e3),
         ("release_ma", release_current * 1e3),
         ("tail_peak_v", tail_peak),
+        ("hold_us", hold_end * 1e6),
     ]
     if not discharged:
         figures.append(("source_end_v", v_src[-1]))
@@ -93,34 +120,61 @@ def turn_on(path, start):
 
 
 def holding(path, start):
-    t, v_pad, i_pad, ic_npn, ic_pnp = waveform.read(path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp"])
+    t, v_pad, i_pad, ic_npn, ic_pnp, i_pt, i_nt = waveform.read(
+        path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "i_pt", "i_nt"])
     waveform.check_inside(t, start, "start")
 
     scr = np.minimum(ic_npn, ic_pnp)
     release = waveform.first_below(t, scr, RELEASE_CURRENT, start)
     if release is None:
         warn("the SCR does not release before the end of the record, failing values are reported")
-        hold_voltage, hold_current = 0.0, 0.0
-    elif release == start:
+        return failed_hold()
+    if release == start:
         warn("the SCR is not conducting at the start of the ramp, failing values are reported")
-        hold_voltage, hold_current = 0.0, 0.0
-    else:
-        hold_voltage = waveform.minimum(t, v_pad, start, release)
-        hold_current = waveform.value_at(t, i_pad, release)
+        return failed_hold()
 
-    return [("hold_v", hold_voltage), ("hold_ma", hold_current * 1e3)]
+    point, hold_voltage = waveform.lowest_point(t, v_pad, start, release)
+    hold_current = waveform.value_at(t, i_pad, point)
+    scr_current = max(waveform.value_at(t, ic_npn, point), waveform.value_at(t, ic_pnp, point))
+    trigger = trigger_before(t, i_pt, i_nt, point)
+    if trigger > HOLD_TRIGGER_LIMIT:
+        warn(f"the holding point at {point:g} s was taken with the trigger on "
+             f"({trigger * 1e6:.3g} uA), a failing hold_v is reported")
+        hold_voltage = 0.0
+
+    return [
+        ("hold_v", hold_voltage),
+        ("hold_ma", hold_current * 1e3),
+        ("hold_scr_ma", scr_current * 1e3),
+        ("hold_trigger_ua", trigger * 1e6),
+    ]
+
+
+def failed_hold():
+    return [("hold_v", 0.0), ("hold_ma", 0.0), ("hold_scr_ma", 0.0), ("hold_trigger_ua", 0.0)]
 
 
 def supply_transient(path, start):
     t, i_pt, i_nt, ic_npn, ic_pnp = waveform.read(path, ["time", "i_pt", "i_nt", "ic_npn", "ic_pnp"])
     waveform.check_inside(t, start, "start")
 
-    trigger = max(waveform.window_average_peak(t, i_pt, TRIGGER_WINDOW, start),
-                  waveform.window_average_peak(t, i_nt, TRIGGER_WINDOW, start))
+    trigger = trigger_peak(t, i_pt, i_nt, start)
     scr = max(waveform.largest_magnitude(t, ic_npn, start, t[-1]),
               waveform.largest_magnitude(t, ic_pnp, start, t[-1]))
 
     return [("trigger_ua", trigger * 1e6), ("scr_ma", scr * 1e3)]
+
+
+def latchup(path, start):
+    t, ic_npn, ic_pnp = waveform.read(path, ["time", "ic_npn", "ic_pnp"])
+    waveform.check_inside(t, start, "start")
+    sample = start + KICK_LENGTH + LATCHUP_DELAY
+    if t[-1] < sample:
+        raise WaveformError(f"record ends at {t[-1]:g} s, before the sample at {sample:g} s "
+                            f"({LATCHUP_DELAY:g} s after the kick)")
+
+    scr = max(abs(waveform.value_at(t, ic_npn, sample)), abs(waveform.value_at(t, ic_pnp, sample)))
+    return [("scr_ma", scr * 1e3)]
 
 
 # the start option is refused, required, or defaults to zero
@@ -134,6 +188,7 @@ BENCHES = {
     "supply_step": (supply_transient, "optional"),
     "power_up": (supply_transient, "optional"),
     "pad_toggle": (supply_transient, "optional"),
+    "latchup": (latchup, "required"),
 }
 
 

@@ -2,13 +2,9 @@ druvane human-body-model pulse with a 1 ns rise, vdd floating
 .include cells/druvane_core.spice
 .include cells/druvane_clamp.spice
 
-* tester as in hbm with 0.7 uH, which gives a 1 ns rise into the 1.5 kohm
-.param vhbm=2060 lhbm=0.7u
-vcharge src 0 pwl(0 0 10p {vhbm})
-chbm src held 100p
-rhbm held tester 1.5k
-lhbm tester pad_in {lhbm}
-vsense pad_in pad 0
+* the hbm tester with 0.7 uH, which gives a 1 ns rise into the 1.5 kohm
+.param vhbm=2060 lhbm=0.7u tgrid=10p
+.include benches/hbm_tester.sp
 
 xdut pad vdd 0 druvane_clamp
 crail vdd 0 100p
@@ -19,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(pad)
-tran 0.05n 300n 0 0.2n
+tran 10p 300n 0 2n
 let v_pad = v(pad)
 wrdata hbm_fast.txt v_pad
 .endc

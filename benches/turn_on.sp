@@ -7,7 +7,8 @@ vstep src 0 pwl(0 0 10n 0 20n 5 1.1u 5)
 rsource src pad 50
 
 xdut pad vdd 0 druvane_clamp
-crail vdd 0 100p
+.param crail=100p
+crail vdd 0 {crail}
 
 .control
 set num_threads=1

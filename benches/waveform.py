@@ -108,20 +108,27 @@ def span(t, y, begin, end):
     check_inside(t, end)
     if end < begin:
         raise WaveformError(f"interval ends at {end:g} s before it begins at {begin:g} s")
-    inside = y[(t > begin) & (t < end)]
-    return np.concatenate(([np.interp(begin, t, y), np.interp(end, t, y)], inside))
+    inside = (t > begin) & (t < end)
+    return (np.concatenate(([begin], t[inside], [end])),
+            np.concatenate(([np.interp(begin, t, y)], y[inside], [np.interp(end, t, y)])))
 
 
 def peak(t, y, begin, end):
-    return float(np.max(span(t, y, begin, end)))
+    return float(np.max(span(t, y, begin, end)[1]))
 
 
 def minimum(t, y, begin, end):
-    return float(np.min(span(t, y, begin, end)))
+    return lowest_point(t, y, begin, end)[1]
+
+
+def lowest_point(t, y, begin, end):
+    times, values = span(t, y, begin, end)
+    k = int(np.argmin(values))
+    return float(times[k]), float(values[k])
 
 
 def largest_magnitude(t, y, begin, end):
-    return float(np.max(np.abs(span(t, y, begin, end))))
+    return float(np.max(np.abs(span(t, y, begin, end)[1])))
 
 
 # crossings
@@ -186,6 +193,15 @@ def settle_below(t, y, level, hold, start):
 
 # window average
 
+def check_window(window):
+    if not window > 0:
+        raise WaveformError(f"window {window:g} s is not positive")
+
+
+def running_integral(t, y):
+    return np.concatenate(([0.0], np.cumsum(0.5 * np.diff(t) * (y[1:] + y[:-1]))))
+
+
 def integral_at(t, y, cumulative, x):
     k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
     step = x - t[k]
@@ -193,16 +209,23 @@ def integral_at(t, y, cumulative, x):
     return cumulative[k] + 0.5 * step * (y[k] + value)
 
 
+def window_average(t, y, window, end):
+    check_window(window)
+    check_inside(t, end - window, "window start")
+    check_inside(t, end, "window end")
+    cumulative = running_integral(t, y)
+    return float((integral_at(t, y, cumulative, end) - integral_at(t, y, cumulative, end - window)) / window)
+
+
 def window_average_peak(t, y, window, start=0.0):
-    if not window > 0:
-        raise WaveformError(f"window {window:g} s is not positive")
+    check_window(window)
     if start < t[0]:
         raise WaveformError(f"start {start:g} s is before the record begins at {t[0]:g} s")
     if t[-1] - start < window:
         raise WaveformError(f"record after {start:g} s is {t[-1] - start:g} s long, "
                             f"shorter than the {window:g} s window")
 
-    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * np.diff(t) * (y[1:] + y[:-1]))))
+    cumulative = running_integral(t, y)
 
     first_end = start + window
     ends = np.unique(np.concatenate((
@@ -221,5 +244,6 @@ def window_average_peak(t, y, window, start=0.0):
         ends = np.concatenate((ends, left + (right - left) * difference[turning]
                                / (difference[turning] - difference[turning + 1])))
 
+    # signed, so a current that only flows the other way peaks at or below zero
     averages = (integral_at(t, y, cumulative, ends) - integral_at(t, y, cumulative, ends - window)) / window
-    return float(np.max(np.abs(averages)))
+    return float(np.max(averages))

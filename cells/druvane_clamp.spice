@@ -1,37 +1,47 @@
-.subckt druvane_clamp pad vdd vss spread=1
-xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt nt druvane_core
-* 150 um wide, so its contacts and its own drop stay small at 1.33 A; anode to
+.subckt druvane_clamp pad vdd vss est_d1=1 est_d2=1 est_up=1 est_dn=1 est_anode=1 est_cathode=1
++ est_pad=1 est_vss=1 est_n1=1 est_route=1 est_pt=1 est_nt=1 est_pw=1
+* each est_ scales one estimate for the recorded sweep and is 1 otherwise
+xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt_core nt_core druvane_core
+
+* 450 um wide, so its stripes and its own drop stay small at 1.33 A; anode to
 * cathode 1.0 um, near the 0.33 + 0.34 um that 5 V diffusion needs across the
-* well edge, for short transit times; well ties 90 um out, so it holds down to
-* about 1 mA and releases with little left on an hbm source
-nscr anode_scr nt pt cathode_scr druvane_scr_device w=150 lac=1.0 dnw=90 dpw=90
+* well edge, for short transit times; the n-well tie 90 um out, so the well
+* rests on nt and a small sink current starts the pnp
+nscr anode_scr nt pt cathode_scr druvane_scr_device w=450 lac=1.0 dnw=90 rpw={10.4*est_pw}
 .model druvane_scr_device druvane_scr
 
-* diode spreading, 70 ohm um over each drawn perimeter
-* (the kit's esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square
-* junctions of 100, 200 and 300 um2, so 70 ohm um sits at the high side);
-* spread scales them all for the recorded sensitivity run and is 1 otherwise
-rpar_d1 pad_bus pad_string {0.167*spread}
-rpar_d2 anode_string anode {0.083*spread}
-rpar_up pad_bus pad_up {0.333*spread}
-rpar_dn pad_bus pad_dn {1.4*spread}
-* the scr's anode and cathode stripes by the same rule, 302 um of perimeter each
-* (the kit's esd_rf_diode_pw2nd_11v0 sizes give 44 to 61 ohm um for n+/p-well)
-rpar_anode anode anode_scr {0.232*spread}
-rpar_cathode cathode_scr cathode {0.232*spread}
+* p-well spreading (rpw above): the p-well is the substrate, and the nearest
+* vss taps are the stripe that runs along the cathode 10 um out; two parallel
+* stripes on a half-space of the p-well's own resistivity (1.6e17 cm^-3,
+* 196 cm2/Vs, 0.20 ohm cm) give rho/(pi w) x 2 ln(4 d / a) with a = 1 um,
+* 1.41 ohm x 7.38 = 10.4 ohm; the lighter substrate below only raises it
 
-* metal, pad to string and scr cathode to the vss bus: 4 squares of met3 and
-* met4 in parallel at 0.047 ohm/sq each way, plus vias
-rpar_pad pad pad_bus 0.1
-rpar_vss cathode vss 0.1
+* diode spreading, 70 ohm um over each drawn perimeter (the kit's
+* esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square junctions
+* of 100, 200 and 300 um2, so 70 ohm um sits at the high side)
+rpar_d1 pad_bus pad_string {0.167*est_d1}
+rpar_d2 anode_string n1_route {0.083*est_d2}
+rpar_up pad_bus pad_up {0.333*est_up}
+rpar_dn pad_bus pad_dn {1.4*est_dn}
+
+* scr stripes by the same rule on the facing edge only, since current leaves
+* each stripe towards the other: 70 ohm um / 450 um
+rpar_anode anode anode_scr {0.156*est_anode}
+rpar_cathode cathode_scr cathode {0.156*est_cathode}
+
+* metal: pad to the string and the scr cathode to the vss bus, 4 squares of
+* met3 and met4 in parallel at 0.047 ohm/sq each, plus vias
+rpar_pad pad pad_bus {0.1*est_pad}
+rpar_vss cathode vss {0.1*est_vss}
+* n1 between d1's well taps and d2's p+, 20 um of met2 and met3 20 um wide;
+* the core joins d1 and d2 inside, so this sits in series on the anode side
+rpar_n1 n1_route anode_route {0.034*est_n1}
+* d2 to the scr anode, 40 um of met3 and met4 30 um wide, 1.3 squares each
+rpar_anode_route anode_route anode {0.035*est_route}
+* trigger lines, 150 um of met2 10 um wide (15 squares at 0.125 ohm/sq)
+rpar_pt pt_core pt {1.9*est_pt}
+rpar_nt nt_core nt {1.9*est_nt}
 
 * pad metal inside the macro
 cwire_pad pad_bus vss 30f
-
-* n-well to substrate junctions of the string wells, from the kit's vertical pnp
-* with emitter and base tied, so only its n-well/substrate junction is left
-* (one unit: a 5.17 um square well, 14.5 fF at zero bias; d1's well 12 x 22 um
-* is about 4 units, d2's 24 x 22 um about 7)
-xwell_n1 vss n1 n1 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=4
-xwell_anode vss anode_string anode_string sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=7
 .ends druvane_clamp

@@ -19,6 +19,9 @@ module druvane_scr(a, nt, pt, k);
     (* type = "instance" *) parameter real lac = 2.2 from (0:inf);
     (* type = "instance" *) parameter real dnw = 1.3 from (0:inf);
     (* type = "instance" *) parameter real dpw = 1.3 from (0:inf);
+    // P-well to the cathode's taps at tnom, ohm; 0 takes the well sheet over dpw. A P-well that is
+    // the substrate reaches every VSS tap nearby, so the instance gives its spreading estimate.
+    (* type = "instance" *) parameter real rpw = 0.0 from [0:inf);
     parameter real lanode = 1.0 from (0:inf);
     parameter real lcathode = 1.0 from (0:inf);
     parameter real tap_spacing = 0.27 from (0:inf);   // trigger tap to emitter, the kit's diff-to-tap spacing
@@ -152,7 +155,10 @@ module druvane_scr(a, nt, pt, k);
         rsh_nw_t = rsh_nw * (1.0 + tc1_nw * dt + tc2_nw * dt * dt);
         rsh_pw_t = rsh_pw * (1.0 + tc1_pw * dt + tc2_pw * dt * dt);
         gnw = w / (rsh_nw_t * dnw);
-        gpw = w / (rsh_pw_t * dpw);
+        if (rpw > 0.0)
+            gpw = rsh_pw / (rpw * rsh_pw_t);
+        else
+            gpw = w / (rsh_pw_t * dpw);
         gnt = w / (rsh_nw_t * tap_spacing);
         gpt = w / (rsh_pw_t * tap_spacing);
 

@@ -17,6 +17,7 @@ from wrdata_file import write_wrdata
 NS = 1e-9
 US = 1e-6
 MA = 1e-3
+UA = 1e-6
 
 
 def piecewise(t, corners):
@@ -53,6 +54,9 @@ HBM_SIGNALS = {
     "ic_npn": [(0, 0.0), (2 * NS, 0.8), (302 * NS, 0.0), (400 * NS, 0.0)],
     "ic_pnp": [(0, 0.0), (2 * NS, 0.5), (202 * NS, 0.0), (400 * NS, 0.0)],
     "v_src": [(0, 2000.0), (400 * NS, 3.0)],
+    # det held low, then let go: it passes half of the 3 V rail at 330 ns
+    "v_det": [(0, 0.0), (300 * NS, 0.0), (360 * NS, 3.0), (400 * NS, 3.0)],
+    "v_vdd": [(0, 0.0), (1 * NS, 3.0), (400 * NS, 3.0)],
 }
 
 
@@ -66,11 +70,12 @@ def test_hbm_figures(tmp_path, swap):
     result = as_dict(figures.measure("hbm", path))
 
     # ic_pnp reaches 100 uA at 201.96 ns, where i_pad is 99.51 mA
-    assert list(result) == ["peak_pad_v", "scr_ma", "release_ma", "tail_peak_v"]
+    assert list(result) == ["peak_pad_v", "scr_ma", "release_ma", "tail_peak_v", "hold_us"]
     assert result["peak_pad_v"] == pytest.approx(9.0)
     assert result["scr_ma"] == pytest.approx(500.0)
     assert result["release_ma"] == pytest.approx(99.51, rel=1e-6)
     assert result["tail_peak_v"] == pytest.approx(4.5)
+    assert result["hold_us"] == pytest.approx(0.33)
 
 
 def test_hbm_without_release_reports_end_values(tmp_path, capsys):
@@ -84,6 +89,33 @@ def test_hbm_without_release_reports_end_values(tmp_path, capsys):
     assert result["release_ma"] == pytest.approx(50.0)
     assert result["tail_peak_v"] == pytest.approx(0.5)
     assert "does not release" in capsys.readouterr().err
+
+
+def test_hbm_hold_follows_the_rail(tmp_path):
+    # a rail that sags to 1 V makes det pass its half at 310 ns, not 330 ns
+    signals = dict(HBM_SIGNALS)
+    signals["v_vdd"] = [(0, 0.0), (1 * NS, 3.0), (200 * NS, 1.0), (400 * NS, 1.0)]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    assert as_dict(figures.measure("hbm", path))["hold_us"] == pytest.approx(0.31)
+
+
+def test_hbm_hold_that_never_lets_go_reports_the_record(tmp_path, capsys):
+    signals = dict(HBM_SIGNALS)
+    signals["v_det"] = [(0, 0.0), (400 * NS, 0.0)]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    assert as_dict(figures.measure("hbm", path))["hold_us"] == pytest.approx(0.4)
+    assert "does not let det go" in capsys.readouterr().err
+
+
+def test_hbm_refuses_record_without_det(tmp_path):
+    signals = dict(HBM_SIGNALS)
+    del signals["v_det"]
+    path = build(tmp_path, "hbm", 400 * NS, signals)
+
+    with pytest.raises(WaveformError, match="v_det"):
+        figures.measure("hbm", path)
 
 
 def test_hbm_refuses_record_that_ends_above_5v(tmp_path):
@@ -199,20 +231,82 @@ HOLDING_SIGNALS = {
     "i_pad": [(0, 0.0), (100 * NS, 50 * MA), (1.1 * US, 0.0)],
     "ic_npn": [(0, 0.0), (100 * NS, 30 * MA), (1.1 * US, 0.0)],
     "ic_pnp": [(0, 0.0), (100 * NS, 20 * MA), (600 * NS, 0.0), (1.1 * US, 0.0)],
+    "i_pt": [(0, 0.0), (100 * NS, -8 * MA), (1.1 * US, -8 * MA)],
+    "i_nt": [(0, 0.0), (394.95 * NS, 0.0), (395.05 * NS, -40 * UA), (420 * NS, -40 * UA), (420.1 * NS, 0.0),
+             (1.1 * US, 0.0)],
 }
+
+HOLDING_FIGURES = ["hold_v", "hold_ma", "hold_scr_ma", "hold_trigger_ua"]
+
+
+def held_across_point(level):
+    return [(0, 0.0), (379.95 * NS, 0.0), (380.05 * NS, level), (419.95 * NS, level), (420.05 * NS, 0.0),
+            (1.1 * US, 0.0)]
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_holding_figures(tmp_path, swap):
+def test_holding_figures(tmp_path, capsys, swap):
     signals = dict(HOLDING_SIGNALS)
     if swap:
         signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
     path = build(tmp_path, "holding", 1.1 * US, signals)
 
+    result = figures.measure("holding", path, 100 * NS)
+
+    # release at 597.5 ns, and the lowest v_pad between the start and the
+    # release is at 400 ns, where the window from 390 ns holds 5 ns of 40 uA
+    # out of nt while m_tie's 8 mA out of pt does not count
+    assert [name for name, _ in result] == HOLDING_FIGURES
+    assert as_dict(result) == {
+        "hold_v": pytest.approx(1.1),
+        "hold_ma": pytest.approx(35.0),
+        "hold_scr_ma": pytest.approx(21.0),
+        "hold_trigger_ua": pytest.approx(20.0, rel=1e-6),
+    }
+    assert "trigger on" not in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("tap, level", [("i_pt", 150 * UA), ("i_nt", -150 * UA)])
+def test_holding_with_trigger_on_fails(tmp_path, capsys, tap, level):
+    signals = dict(HOLDING_SIGNALS)
+    signals[tap] = held_across_point(level)
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
     result = as_dict(figures.measure("holding", path, 100 * NS))
 
-    # release at 597.5 ns, lower v_pad before the ramp and after release must not count
-    assert result == {"hold_v": pytest.approx(1.1), "hold_ma": pytest.approx(25.125)}
+    assert result == {
+        "hold_v": 0.0,
+        "hold_ma": pytest.approx(35.0),
+        "hold_scr_ma": pytest.approx(21.0),
+        "hold_trigger_ua": pytest.approx(150.0, rel=1e-6),
+    }
+    assert "trigger on" in capsys.readouterr().err
+
+
+def test_holding_with_trigger_below_limit_passes(tmp_path, capsys):
+    signals = dict(HOLDING_SIGNALS)
+    signals["i_pt"] = held_across_point(90 * UA)
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
+    result = as_dict(figures.measure("holding", path, 100 * NS))
+
+    assert result["hold_v"] == pytest.approx(1.1)
+    assert result["hold_trigger_ua"] == pytest.approx(90.0, rel=1e-6)
+    assert "trigger on" not in capsys.readouterr().err
+
+
+def test_holding_ignores_shunt_current(tmp_path, capsys):
+    signals = dict(HOLDING_SIGNALS)
+    signals["i_pt"] = [(0, 0.0), (100 * NS, -16 * MA), (1.1 * US, -16 * MA)]
+    signals["i_nt"] = held_across_point(5 * MA)
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
+    result = as_dict(figures.measure("holding", path, 100 * NS))
+
+    # m_tie's current out of pt and current into nt flow against the trigger
+    assert result["hold_v"] == pytest.approx(1.1)
+    assert result["hold_trigger_ua"] == 0.0
+    assert "trigger on" not in capsys.readouterr().err
 
 
 def test_holding_without_release_fails(tmp_path, capsys):
@@ -221,15 +315,45 @@ def test_holding_without_release_fails(tmp_path, capsys):
     signals["ic_npn"] = [(0, 0.0), (100 * NS, 30 * MA), (1.1 * US, 10 * MA)]
     path = build(tmp_path, "holding", 1.1 * US, signals)
 
-    assert as_dict(figures.measure("holding", path, 100 * NS)) == {"hold_v": 0.0, "hold_ma": 0.0}
+    assert figures.measure("holding", path, 100 * NS) == [(name, 0.0) for name in HOLDING_FIGURES]
     assert "does not release" in capsys.readouterr().err
 
 
 def test_holding_not_conducting_at_start_fails(tmp_path, capsys):
     path = build(tmp_path, "holding", 1.1 * US, HOLDING_SIGNALS)
 
-    assert as_dict(figures.measure("holding", path, 700 * NS)) == {"hold_v": 0.0, "hold_ma": 0.0}
+    assert figures.measure("holding", path, 700 * NS) == [(name, 0.0) for name in HOLDING_FIGURES]
     assert "not conducting" in capsys.readouterr().err
+
+
+def test_holding_refuses_record_without_tap_currents(tmp_path):
+    signals = dict(HOLDING_SIGNALS)
+    del signals["i_nt"]
+    path = build(tmp_path, "holding", 1.1 * US, signals)
+
+    with pytest.raises(WaveformError, match="no column 'i_nt'"):
+        figures.measure("holding", path, 100 * NS)
+
+
+def test_holding_refuses_garbled_line(tmp_path):
+    path = build(tmp_path, "holding", 1.1 * US, HOLDING_SIGNALS)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(WaveformError, match="line 41: .* is not a number"):
+        figures.measure("holding", path, 100 * NS)
+
+
+def test_holding_refuses_short_record(tmp_path):
+    path = build(tmp_path, "holding", 1.1 * US, HOLDING_SIGNALS)
+    with pytest.raises(WaveformError, match="outside the record"):
+        figures.measure("holding", path, 1.2 * US)
+
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(WaveformError, match="at least 2"):
+        figures.measure("holding", path, 0.0)
 
 
 # supply_step, power_up, pad_toggle
@@ -245,23 +369,40 @@ def supply_signals():
     }
 
 
+def mirrored(signals):
+    # pt and nt exchanged, each with the other's trigger direction
+    result = dict(signals)
+    result["i_pt"] = [(time, -value) for time, value in signals["i_nt"]]
+    result["i_nt"] = [(time, -value) for time, value in signals["i_pt"]]
+    result["ic_npn"], result["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    return result
+
+
+def quiet_signals(end):
+    return {name: [(0, 0.0), (end, 0.0)] for name in ["i_pt", "i_nt", "ic_npn", "ic_pnp"]}
+
+
 @pytest.mark.parametrize("bench", ["supply_step", "power_up", "pad_toggle"])
-@pytest.mark.parametrize("swap", [False, True])
-def test_supply_figures(tmp_path, bench, swap):
+@pytest.mark.parametrize("mirror", [False, True])
+def test_supply_figures(tmp_path, bench, mirror):
     signals = supply_signals()
-    if swap:
-        signals["i_pt"], signals["i_nt"] = signals["i_nt"], signals["i_pt"]
-        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    if mirror:
+        signals = mirrored(signals)
     path = build(tmp_path, bench, 200 * NS, signals)
 
     result = as_dict(figures.measure(bench, path, 20 * NS))
 
+    # after 20 ns, 200 uA on one tap against 500 uA on the other
     assert result["trigger_ua"] == pytest.approx(500.0, rel=1e-9)
     assert result["scr_ma"] == pytest.approx(3.0)
 
 
-def test_supply_start_defaults_to_zero(tmp_path):
-    path = build(tmp_path, "supply_step", 200 * NS, supply_signals())
+@pytest.mark.parametrize("mirror", [False, True])
+def test_supply_start_defaults_to_zero(tmp_path, mirror):
+    signals = supply_signals()
+    if mirror:
+        signals = mirrored(signals)
+    path = build(tmp_path, "supply_step", 200 * NS, signals)
 
     result = as_dict(figures.measure("supply_step", path))
 
@@ -269,13 +410,99 @@ def test_supply_start_defaults_to_zero(tmp_path):
     assert result["scr_ma"] == pytest.approx(8.0)
 
 
+@pytest.mark.parametrize("tap, level, expected", [
+    ("i_pt", 1 * MA, 200.0),
+    ("i_pt", -1 * MA, 0.0),
+    ("i_nt", -1 * MA, 200.0),
+    ("i_nt", 1 * MA, 0.0),
+])
+def test_trigger_counts_into_pt_and_out_of_nt(tmp_path, tap, level, expected):
+    signals = quiet_signals(100 * NS)
+    signals[tap] = [(0, 0.0), (29.95 * NS, 0.0), (30.05 * NS, level), (31.95 * NS, level), (32.05 * NS, 0.0),
+                    (100 * NS, 0.0)]
+    path = build(tmp_path, "supply_step", 100 * NS, signals)
+
+    result = as_dict(figures.measure("supply_step", path))
+
+    assert result["trigger_ua"] == pytest.approx(expected, rel=1e-9, abs=1e-6)
+
+
+def test_trigger_ignores_shunt_on_the_other_tap(tmp_path):
+    signals = supply_signals()
+    signals["i_pt"] = [(0, 0.0), (10 * NS, -8 * MA), (200 * NS, -8 * MA)]
+    path = build(tmp_path, "supply_step", 200 * NS, signals)
+
+    result = as_dict(figures.measure("supply_step", path))
+
+    assert result["trigger_ua"] == pytest.approx(500.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("tap, sign", [("i_pt", 1.0), ("i_nt", -1.0)])
+def test_trigger_of_displacement_pulses_cancels(tmp_path, tap, sign):
+    # a 1 GHz train of 50 ps, 1 mA pulses that alternate in direction
+    edge = 10e-12
+    corners = [(0, 0.0)]
+    for cycle in range(40):
+        for offset, direction in [(0.0, sign), (0.5 * NS, -sign)]:
+            begin = 20 * NS + cycle * NS + offset
+            corners += [(begin - edge / 2, 0.0), (begin + edge / 2, direction * MA),
+                        (begin + 50e-12 - edge / 2, direction * MA), (begin + 50e-12 + edge / 2, 0.0)]
+    corners.append((100 * NS, 0.0))
+    signals = quiet_signals(100 * NS)
+    signals[tap] = corners
+    path = build(tmp_path, "pad_toggle", 100 * NS, signals)
+
+    result = as_dict(figures.measure("pad_toggle", path))
+
+    # only the first pulse of the train is left over in any window, 50 fC in 10 ns
+    assert result["trigger_ua"] == pytest.approx(5.0, rel=1e-6)
+
+
+# latchup
+
+LATCHUP_SIGNALS = {
+    "ic_npn": [(0, 0.0), (100 * NS, 0.0), (110 * NS, 6 * MA), (1010 * NS, 6 * MA), (1210 * NS, 2 * MA),
+               (1.5 * US, 2 * MA)],
+    "ic_pnp": [(0, 0.0), (100 * NS, 0.0), (110 * NS, 1 * MA), (1.5 * US, 1 * MA)],
+}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_latchup_figure(tmp_path, swap):
+    signals = dict(LATCHUP_SIGNALS)
+    if swap:
+        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    path = build(tmp_path, "latchup", 1.5 * US, signals)
+
+    # sampled at 1110 ns, where ic_npn falls 20 uA per ns
+    assert figures.measure("latchup", path, 100 * NS) == [("scr_ma", pytest.approx(4.0, rel=1e-6))]
+
+
+def test_latchup_counts_negative_current_by_magnitude(tmp_path):
+    signals = dict(LATCHUP_SIGNALS)
+    signals["ic_pnp"] = [(0, 0.0), (100 * NS, 0.0), (110 * NS, -7 * MA), (1.5 * US, -7 * MA)]
+    path = build(tmp_path, "latchup", 1.5 * US, signals)
+
+    assert figures.measure("latchup", path, 100 * NS) == [("scr_ma", pytest.approx(7.0, rel=1e-6))]
+
+
+def test_latchup_refuses_record_ending_before_sample(tmp_path):
+    path = build(tmp_path, "latchup", 1.5 * US, LATCHUP_SIGNALS)
+
+    with pytest.raises(WaveformError, match="before the sample"):
+        figures.measure("latchup", path, 500 * NS)
+    with pytest.raises(WaveformError, match="outside the record"):
+        figures.measure("latchup", path, 1.6 * US)
+
+
 def test_start_option_rules(tmp_path):
     path = build(tmp_path, "hbm", 400 * NS, HBM_SIGNALS)
 
     with pytest.raises(WaveformError, match="takes no --start"):
         figures.measure("hbm", path, 0.0)
-    with pytest.raises(WaveformError, match="needs --start"):
-        figures.measure("holding", path)
+    for bench in ["holding", "turn_on", "latchup"]:
+        with pytest.raises(WaveformError, match="needs --start"):
+            figures.measure(bench, path)
 
 
 # command
@@ -300,6 +527,30 @@ def test_command_prints_each_figure_once(tmp_path):
     for line in lines:
         assert re.fullmatch(r"\w+ = \S+", line)
     assert float(lines[0].split(" = ")[1]) == pytest.approx(500.0, rel=1e-5)
+
+
+def test_command_prints_failing_hold_with_trigger_on(tmp_path):
+    signals = dict(HOLDING_SIGNALS)
+    signals["i_pt"] = held_across_point(150 * UA)
+    build(tmp_path, "holding", 1.1 * US, signals)
+
+    completed = run("holding", tmp_path, "--start", "100e-9")
+
+    assert completed.returncode == 0, completed.stderr
+    lines = completed.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == HOLDING_FIGURES
+    assert lines[0] == "hold_v = 0"
+    assert float(lines[3].split(" = ")[1]) == pytest.approx(150.0, rel=1e-5)
+    assert "trigger on" in completed.stderr
+
+
+def test_command_prints_latchup_figure(tmp_path):
+    build(tmp_path, "latchup", 1.5 * US, LATCHUP_SIGNALS)
+
+    completed = run("latchup", tmp_path, "--start", "100e-9")
+
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.splitlines() == ["scr_ma = 4"]
 
 
 BAD_COMMANDS = {

@@ -108,6 +108,16 @@ def test_peak_and_minimum_use_interpolated_ends():
     assert waveform.largest_magnitude(t, -y, 0.0, 1.0) == pytest.approx(5.0)
 
 
+def test_lowest_point_gives_time_and_value():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([3.0, 1.0, 1.0, 2.0, 0.0])
+
+    assert waveform.lowest_point(t, y, 0.0, 3.0) == (1.0, 1.0)
+    assert waveform.lowest_point(t, y, 0.5, 3.5) == (1.0, 1.0)
+    assert waveform.lowest_point(t, y, 1.5, 3.5) == (1.5, 1.0)
+    assert waveform.lowest_point(t, y, 2.5, 4.0) == (4.0, 0.0)
+
+
 def test_rising_crossing_skips_falling_edge():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     y = np.array([2.0, 2.0, 0.0, 0.0, 2.0])
@@ -144,11 +154,23 @@ def test_window_average_of_long_pulse_is_its_height():
     assert waveform.window_average_peak(t, y, 10 * NS) == pytest.approx(1 * MA, rel=1e-9)
 
 
-def test_window_average_of_negative_pulse_is_positive():
+def test_window_average_peak_keeps_the_sign():
     corners = pulse_corners(30 * NS, 2 * NS)
     t = uneven_grid(100 * NS, corners)
     y = pulse(t, 30 * NS, 2 * NS, -1 * MA)
 
+    assert abs(waveform.window_average_peak(t, y, 10 * NS)) < 1e-15
+    assert waveform.window_average_peak(t, -y, 10 * NS) == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_window_average_peak_of_pulses_that_cancel():
+    corners = pulse_corners(30 * NS, 2 * NS) + pulse_corners(33 * NS, 2 * NS)
+    t = uneven_grid(100 * NS, corners)
+    y = pulse(t, 30 * NS, 2 * NS, 1 * MA) + pulse(t, 33 * NS, 2 * NS, -1 * MA)
+
+    # a window from 26 ns on holds both pulses or the negative one alone
+    assert abs(waveform.window_average_peak(t, y, 10 * NS, start=26 * NS)) < 1e-15
+    assert waveform.window_average_peak(t, -y, 10 * NS, start=26 * NS) == pytest.approx(200e-6, rel=1e-9)
     assert waveform.window_average_peak(t, y, 10 * NS) == pytest.approx(200e-6, rel=1e-9)
 
 
@@ -167,6 +189,28 @@ def test_window_average_ignores_pulse_before_start():
 
     assert waveform.window_average_peak(t, y, 10 * NS, start=20 * NS) == pytest.approx(200e-6, rel=1e-9)
     assert waveform.window_average_peak(t, y, 10 * NS) == pytest.approx(1 * MA, rel=1e-9)
+
+
+@pytest.mark.parametrize("end, expected", [(31 * NS, 100e-6), (39 * NS, 200e-6), (41 * NS, 100e-6),
+                                           (45 * NS, 0.0)])
+def test_window_average_ends_at_the_given_time(end, expected):
+    corners = pulse_corners(30 * NS, 2 * NS)
+    t = uneven_grid(100 * NS, corners)
+    y = pulse(t, 30 * NS, 2 * NS, 1 * MA)
+
+    assert waveform.window_average(t, y, 10 * NS, end) == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+def test_window_average_refuses_window_outside_record():
+    t = np.linspace(0.0, 30 * NS, 31)
+    y = np.ones_like(t)
+
+    with pytest.raises(WaveformError, match="window start"):
+        waveform.window_average(t, y, 10 * NS, 5 * NS)
+    with pytest.raises(WaveformError, match="window end"):
+        waveform.window_average(t, y, 10 * NS, 35 * NS)
+    with pytest.raises(WaveformError, match="not positive"):
+        waveform.window_average(t, y, 0.0, 20 * NS)
 
 
 def test_window_average_refuses_short_record():
