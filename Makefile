@@ -3,7 +3,7 @@ OSDI := $(BUILD)/druvane_scr.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit model-test hbm signoff plots clean
+.PHONY: all build test unit model-test hbm signoff results plots clean
 
 all: build
 
@@ -33,8 +33,13 @@ signoff: $(OSDI)
 
 include runs/recorded.mk
 
+# after signoff run on both configurations
+results:
+	python3 doc/results.py README.md doc/datasheet.md
+
 plots: $(OSDI)
 	signoff sim signoff/druvane.toml hbm --corner tt --out $(BUILD)/plots/hbm
+	signoff sim signoff/druvane_pnp.toml hbm --corner tt --out $(BUILD)/plots/hbm_pnp
 	signoff sim signoff/druvane.toml turn_on --corner tt --out $(BUILD)/plots/turn_on
 	python3 doc/plots/plot.py $(BUILD)/plots doc/plots
 

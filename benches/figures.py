@@ -86,6 +86,36 @@ def hbm_recorded(path, start):
     return hbm(path, start, discharged=False)
 
 
+def hbm_second(path, start):
+    t, v_pad, i_pad, ic_npn, ic_pnp, v_src, v_vdd = waveform.read(
+        path, ["time", "v_pad", "i_pad", "ic_npn", "ic_pnp", "v_src", "v_vdd"])
+    waveform.check_inside(t, start, "start")
+    for moment, what in ((start, "the second zap"), (t[-1], "the end of the record")):
+        left = waveform.value_at(t, v_src, moment)
+        if not left < SOURCE_LIMIT:
+            raise WaveformError(f"v_src is {left:g} V at {what}, the source must be below "
+                                f"{SOURCE_LIMIT:g} V there")
+
+    scr = np.minimum(ic_npn, ic_pnp)
+    first_peak, first_scr = zap(t, v_pad, i_pad, scr, t[0], start)
+    second_peak, second_scr = zap(t, v_pad, i_pad, scr, start, t[-1])
+
+    return [
+        ("first_peak_v", first_peak),
+        ("second_peak_v", second_peak),
+        ("peak_rise_v", second_peak - first_peak),
+        ("first_scr_ma", first_scr * 1e3),
+        ("second_scr_ma", second_scr * 1e3),
+        ("rail_v", waveform.value_at(t, v_vdd, start)),
+    ]
+
+
+def zap(t, v_pad, i_pad, scr, begin, end):
+    times, currents = waveform.span(t, i_pad, begin, end)
+    current_peak = times[int(np.argmax(currents))]
+    return waveform.peak(t, v_pad, begin, end), waveform.value_at(t, scr, current_peak)
+
+
 def hbm_fast(path, start):
     t, v_pad = waveform.read(path, ["time", "v_pad"])
     return [("peak_pad_v", np.max(v_pad))]
@@ -181,8 +211,9 @@ def latchup(path, start):
 BENCHES = {
     "hbm": (hbm, "refused"),
     "hbm_fast": (hbm_fast, "refused"),
-    "hbm_pnp": (hbm_recorded, "refused"),
-    "hbm_spread": (hbm_recorded, "refused"),
+    "hbm_estimates": (hbm_recorded, "refused"),
+    "hbm_second": (hbm_second, "required"),
+    "hbm_second_close": (hbm_second, "required"),
     "turn_on": (turn_on, "required"),
     "holding": (holding, "required"),
     "supply_step": (supply_transient, "optional"),
@@ -190,6 +221,9 @@ BENCHES = {
     "pad_toggle": (supply_transient, "optional"),
     "latchup": (latchup, "required"),
 }
+
+# benches that read another bench's record
+RECORDS = {"hbm_estimates": "hbm", "hbm_second_close": "hbm_second"}
 
 
 def measure(bench, path, start=None):
@@ -230,7 +264,7 @@ def main(argv=None):
     if not folder:
         warn("SIGNOFF_DIR is not set")
         return 1
-    path = Path(folder) / f"{arguments.bench}.txt"
+    path = Path(folder) / f"{RECORDS.get(arguments.bench, arguments.bench)}.txt"
 
     try:
         figures = measure(arguments.bench, path, arguments.start)

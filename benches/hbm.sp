@@ -2,30 +2,12 @@ druvane 2 kV human-body-model discharge into the pad, vdd floating
 .include cells/druvane_core.spice
 .include cells/druvane_clamp.spice
 
-.param vhbm=2060 lhbm=1.5u tgrid=10p crail=100p
+.param vhbm=2060 lhbm=1.5u tgrid=5p crail=100p
 .include benches/hbm_tester.sp
 
 * macro, vdd floating on the least rail load the integrator must provide
 xdut pad vdd 0 druvane_clamp
 crail vdd 0 {crail}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(pad) i(vsense) v(held) v(vdd) v(xdut.xcore.det) @n.xdut.nscr[ic_npn] @n.xdut.nscr[ic_pnp]
-tran 10p 8u 0 5n
-let v_pad = v(pad)
-let i_pad = i(vsense)
-let ic_npn = @n.xdut.nscr[ic_npn]
-let ic_pnp = @n.xdut.nscr[ic_pnp]
-let v_src = v(held)
-let v_det = v(xdut.xcore.det)
-let v_vdd = v(vdd)
-wrdata hbm.txt v_pad i_pad ic_npn ic_pnp v_src v_det v_vdd
-meas tran ipeak max i_pad
-let peak_ma = ipeak * 1000
-echo "ipeak_ma = $&peak_ma"
-.endc
+.include benches/hbm_record.sp
 .end

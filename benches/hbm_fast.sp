@@ -3,7 +3,7 @@ druvane human-body-model pulse with a 1 ns rise, vdd floating
 .include cells/druvane_clamp.spice
 
 * the hbm tester with 0.7 uH, which gives a 1 ns rise into the 1.5 kohm
-.param vhbm=2060 lhbm=0.7u tgrid=10p
+.param vhbm=2060 lhbm=0.7u tgrid=5p
 .include benches/hbm_tester.sp
 
 xdut pad vdd 0 druvane_clamp

@@ -8,7 +8,10 @@ rhbm held tester 1.5k
 lhbm tester pad_in {lhbm}
 vsense pad_in pad 0
 
-* 5 ps breakpoints over the first 40 ns, so the pre-latch peak is resolved
-* while the tail runs at a coarse step
+* The pre-latch peak lasts about 1 ns. Breakpoints every tgrid/2 over the
+* first 40 ns resolve it while the tail runs at a coarse step, and reltol 1e-4
+* keeps the peak within a few mV of finer settings (the default 1e-3 reads it
+* 40 to 70 mV low).
+.option reltol=1e-4
 vgrid grid 0 pulse(0 1 0 {tgrid/2} {tgrid/2} 0 {tgrid} {40n/tgrid})
 rgrid grid 0 1k

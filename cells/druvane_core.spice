@@ -5,6 +5,7 @@ xdriver vdd vss det pgate ngate druvane_driver
 xtrigger vdd vss pgate ngate pt nt druvane_trigger
 xstring pad_string n1 anode vss druvane_string
 xrails pad_up pad_dn vdd vss druvane_rails
+xbleed vdd vss druvane_bleed
 
 * wire loads until the core is extracted, about 0.1 fF per um of met1 or met2:
 * det 50 um, the gate lines 200 um across the trigger devices, the trigger

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The review of the plan found the faults below, each with a failing case, before design work
-began, and a second review of the plan added four more (10 to 13). Each finding is held to a test
-or a recorded run. Figures quoted here come from the schematic with the SCR model, at the corner
-named, from the runs named in the last column.
+The plan was reviewed before design work began (findings 1 to 9), and a second review of the plan
+added four more (10 to 13). The first circuit was then reviewed as built, with its benches rerun
+(14 to 21), and the revised plan was reviewed once more (22 to 26) and run with stand-ins (27 to
+30). Each finding is held to a test or a recorded run. Figures quoted here come from the
+schematic with the SCR model and the estimates of ``druvane_clamp``, at the corner named, from
+the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
+``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
 
 .. list-table::
    :header-rows: 1
@@ -19,95 +22,206 @@ named, from the runs named in the last column.
      - String spreading resistance against pad capacitance: at 1.33 A the string diodes carry ohms,
        not hundredths, and the pad passes 7 V at ss_cold.
      - blocking
-     - Every diode, and the SCR's anode and cathode stripes, has a spreading estimate of
-       70 ohm um over its drawn perimeter in ``druvane_clamp`` (rpar_d1, rpar_d2, rpar_up,
-       rpar_dn, rpar_anode, rpar_cathode). d1 has 420 um and d2 840 um of perimeter. The peak is
-       5.22 V at tt and 5.37 V at ss_cold, and the pad capacitance 175 fF at ss_cold. With every
-       estimate doubled the peak is 5.72 V, which is listed as open.
-     - hbm and pad_cap rows; ``make spread-sweep``
+     - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
+       ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 420 um
+       and d2 840 um of perimeter. The peak is 5.14 V and the pad capacitance 186 fF at ss_cold.
+     - hbm and pad_cap rows; ``make estimate-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that
        cannot fire again, so the pad heads for 8 to 10 V.
      - blocking
-     - The SCR's well ties are 90 um from its emitters, so it holds down to about 1 mA. It releases
-       at 0.82 mA at tt with 4 V left on the source, and the tail peaks at 3.8 V (4.35 V at
-       ss_cold). A detector that
-       fires again was tried and dropped (see the design notes). The low holding current costs the
-       holding row, which is listed as open.
-     - hbm row over the whole discharge (release_ma, tail_peak_v)
+     - The hold keeps the trigger on for 2.2 to 2.8 us, past ten time constants of the HBM
+       network, so the source is spent before the clamp lets go. The tail peaks at 3.38 V at
+       ss_cold and 3.36 V with the PNPs.
+     - hbm row over the whole discharge (release_ma, tail_peak_v, hold_us)
    * - 3
      - Overshoot before the SCR latches: the rail and the trigger paths alone carry the pad until
        the SCR latches.
      - blocking
-     - The rail load is 100 pF. The SCR's anode and cathode are 1.0 um apart, near the kit's minimum
-       for 5 V diffusion (0.33 um of N-well around the P+ and 0.34 um from the N-well to the N+),
-       which cuts the transit times. The SCR is 150 um wide and both trigger devices are 240 um. The model's
-       own test latches it with 1.33 A arriving in 2 ns.
-     - hbm at ss_cold; model test latch check
+     - The rail load is 100 pF, stated as the least the integrator must provide. The SCR's anode
+       and cathode are 1.0 um apart, near the kit's minimum for 5 V diffusion, which cuts the
+       transit times. See also finding 27.
+     - hbm at ss_cold; ``make rail-sweep``; model test latch check
    * - 4
      - Turn-on against the temperature window: the clamp's sustained on-voltage at 34 mA lies near
        3.3 V, so the pad may not stay below 3.3 V once the trigger stops.
      - blocking as first planned
      - below_3v3_ns times the collapse of the pad voltage and requires 50 ns below 3.3 V. The pad
-       never passes 3.3 V at any corner. on_time_ns and pad_1us_v are printed, and pad_1us_v is
-       3.29 V at ss_cold, 10 mV below 3.3 V, as the datasheet states.
+       never passes 3.3 V at any corner, and the hold keeps the trigger on for the whole 1 us of
+       the step. The reading "below 3.3 V for the rest of a held step" is stated in the datasheet.
      - turn_on row (on_time_ns, pad_1us_v)
    * - 5
      - Vertical PNP of each P+/N-well string diode over the grounded substrate: the string is a
        Darlington, and the release current at the pad grows by its gain.
      - serious
-     - Confirmed and not fixed. With each string junction as the kit's vertical pnp the release
-       current at the pad rises from 0.82 mA to 32 mA and the pad is left at 8.7 V at tt. The
-       gated benches still omit the pnps, and the case is listed as open.
-     - ``make pnp-run``
+     - Judged in its own configuration at every corner (finding 14). The hold removes the tail's
+       dependence on the release current.
+     - ``signoff/druvane_pnp.toml``; ``make pnp-whole``
    * - 6
      - Main-function figure: a share of the pad current reads failures that do not matter.
      - serious
      - clamp_function rows judge the smaller of the two collector currents at the pad current's
-       peak: 1247 mA at tt.
+       peak: 1074 mA at ss_cold, 952 mA with the PNPs.
      - clamp_function_tt, clamp_function
    * - 7
      - Displacement current in the trigger figure: a drain capacitance passes charge through nt on
        the first edges and reads as a trigger current.
      - serious
      - The trigger current is averaged over a sliding 10 ns window by ``benches/waveform.py``,
-       which has tests with known pulses and broken input.
+       which has tests with known pulses, cancelling pulses and broken input.
      - false-trigger rows; ``tests/test_waveform.py``
    * - 8
      - d_up spreading and m_source at ss_cold leave no margin in the trigger-assisted path.
      - serious
-     - d_up carries its spreading estimate, and m_source is 240 um wide. The pad peaks at 3.28 V in
-       the turn-on step at ss_cold.
+     - d_up carries its spreading estimate. The turn-on step never takes the pad past 3.3 V, and
+       the pad sits at 3.12 V at 1 us at ss_cold with the trigger on.
      - turn_on at ss_cold
    * - 9
      - Quiescent current read too soon after a pad edge, while the floating string still charges.
      - minor
-     - Each pad level is held for 20 us and the last 1 us is averaged: 4.5 nA at tt.
+     - Each pad level is held for 20 us and the last 1 us is averaged: 11.8 nA at tt.
      - quiescent row
    * - 10
      - Gated benches omit the string's vertical PNPs, so the macro can ship failing the tail.
      - serious
-     - Still open, as finding 5. The gated benches carry only the N-well to substrate junction of
-       each string well (the kit's pnp with emitter and base tied), which anchors those nodes.
-     - ``make pnp-run``; listed in ``signoff/pending``
+     - As finding 14.
+     - ``signoff/druvane_pnp.toml``
    * - 11
      - The hbm bench with 7.5 uH delivers 1.22 A with an 8.6 ns rise, not 1.33 A, and hides the
        overshoot of a 2 ns edge.
      - serious
      - hbm uses 1.5 uH (2 ns rise) and a 2.06 kV charge so that 1.33 A peaks in the pad
-       (ipeak_ma prints it).
+       (ipeak_ma prints it). The tester is one file, ``benches/hbm_tester.sp``, that every HBM
+       deck includes.
      - hbm row
    * - 12
      - pad_toggle starts with the pad high and drops the first period, so it skips the edge that
        charges the floating string.
      - serious
-     - pad_toggle starts from the operating point with the pad low and vdd at 1.98 V, and both
+     - pad_toggle starts from the operating point with the pad low and VDD at 1.98 V, and both
        currents are measured from the first rising edge.
      - false_trigger_data rows
    * - 13
      - The real-number model's trigger-state and false-trigger outputs are neither defined nor
        checked.
      - serious
-     - The model is not built yet. The rule (100 uA trigger and 1 mA SCR limits at a powered vdd,
+     - The model is not built yet. The rule (100 uA trigger and 1 mA SCR limits at a powered VDD,
        compared with the transistors on a firing and a quiet ramp) is in its pending row.
      - listed in ``signoff/pending``
+   * - 14
+     - The gated benches omit the vertical PNPs of the P+/N-well diodes: with them the first
+       circuit released at 32.7 mA at the pad and left the pad near 9 V at ss_cold.
+     - blocking
+     - ``signoff/druvane_pnp.toml`` runs every bench and row with each junction of d1, d2 and d_up
+       split once (``cells/pnp``). With the PNPs the peak is 5.07 V, holding 2.71 V at 105 C, the
+       tail 3.36 V and the pad capacitance 193 fF at worst.
+     - both configurations at every corner; ``make pnp-whole``
+   * - 15
+     - Holding voltage against the HBM tail: a far well tie passes the tail and fails holding, a
+       near one the reverse, and a kicked clamp at a powered 1.98 V pad stays latched.
+     - blocking
+     - The hold carries the discharge, so the tail no longer depends on the holding current, and
+       m_tie (96/0.5 um) ties the P-well to VSS while the trigger is off. Holding is 2.67 V at
+       105 C, and the kicked SCR carries 1.2 nA 1 us after the kick at ss and ff, 105 C.
+     - holding_hot and latchup rows in both configurations; hbm tail
+   * - 16
+     - The hbm deck's 0.5 ns maximum step cuts the top off the pre-latch peak.
+     - serious
+     - The tester adds 5 ps breakpoints over the first 40 ns, so the peak is resolved while the
+       8 us tail runs at a coarse step.
+     - hbm at every corner; ``make step-check``
+   * - 17
+     - The SCR stripe estimate counts both edges of each stripe.
+     - serious
+     - rpar_anode and rpar_cathode take 70 ohm um over the 450 um facing edge, 0.156 ohm each.
+     - hbm at ss_cold; ``make estimate-sweep``
+   * - 18
+     - The SCR's P-well resistance is the sheet figure of an isolated P-well, though its P-well is
+       the substrate that every VSS tap contacts.
+     - serious
+     - rpw is a spreading estimate to the VSS tap stripe 10 um from the cathode, 10.4 ohm, stated
+       beside the instance. The model takes it as an instance parameter.
+     - ``make estimate-sweep`` (est_pw at half and twice)
+   * - 19
+     - The SCR model's own test runs another geometry, and its latch check times avalanche.
+     - serious
+     - The model test runs the overview paper's geometry and the clamp's geometry, read from
+       ``druvane_clamp``, checks the latch with and without trigger drive, and bounds leakage at
+       every temperature.
+     - ``make model-test``
+   * - 20
+     - The holding figure can be taken with the trigger on.
+     - serious
+     - The holding bench prints the trigger current at the holding point (0.03 to 0.04 uA) and
+       fails hold_v when it exceeds 100 uA.
+     - holding_hot; ``tests/test_figures.py``
+   * - 21
+     - The sustained on-voltage of the turn-on step lies above 3.3 V at ss_cold once the trigger
+       stops.
+     - minor
+     - The hold keeps the trigger on through the held step, and pad_1us_v is 3.12 V at ss_cold.
+       It is printed and stated in the datasheet.
+     - turn_on (pad_1us_v)
+   * - 22
+     - A hold released by the rail's level lets go near 0.1 A, with 50 to 80 V left on the HBM
+       capacitor.
+     - blocking
+     - The hold is a timer set by the rising edge of ngate through a 20 ns differentiator. It
+       charges a 2 pF timer to the rail and lets go when the timer falls through the hold
+       device's threshold, whatever the rail. It cannot be set again while ngate stays high.
+     - hbm in both configurations (hold_us); hold_time_fast and hold_time_slow rows
+   * - 23
+     - The holding bench latches below the untriggered release current, so its figure is read
+       with the trigger on, or never.
+     - serious
+     - The bench latches at 0.5 A, waits 8 us until the hold has let go, ramps down at 25 mA/us,
+       and prints the pad, SCR and trigger currents at the holding point (about 70 mA at the
+       pad, 80 mA with the PNPs).
+     - holding_hot
+   * - 24
+     - PNPs added beside the whole diodes count each emitter and well junction twice.
+     - blocking
+     - The PNP configuration replaces each diode by as many kit PNP units as fit in its drawn P+
+       and a diode for the sidewall and area left over, with no separate well junction. The
+       count is written beside each split. Pad capacitance is 193 fF at ss_cold.
+     - pad_cap in both configurations
+   * - 25
+     - A second zap finds the rail charged and det at VDD, so the driver fires later.
+     - serious
+     - The hold's source drains the rail to about 1 V during the discharge, so little charge is
+       left. The recorded run gives both peaks.
+     - ``make second-zap``
+   * - 26
+     - The SCR's budget line omits its stripes.
+     - serious
+     - The SCR is 450 um wide, so its stripes carry 0.31 ohm together, and the latched pad sits at
+       4.7 V at 1.33 A at ss_cold.
+     - hbm at ss_cold
+   * - 27
+     - The overshoot, not the latched voltage, sets the peak: ngate rose about 0.8 ns after the
+       pad.
+     - serious
+     - A 384 um bypass pfet lifts ngate from det as the rail rises, and the sink is 480 um. With
+       an ideal driver the 240 um sink peaked at 5.31 V, so the sink set the floor. The peak is
+       5.14 V at ss_cold, inside the 5.2 V target.
+     - hbm at ss_cold in both configurations
+   * - 28
+     - The hold must keep m_sink on with the rail near 1 V, because m_source drains the rail late
+       in the tail.
+     - serious
+     - The hold pulls det to VSS through an nfet gated by its own timer, so det stays low however
+       far the rail falls, and the driver holds ngate at the rail. In the HBM run the rail falls
+       to 0.6 to 1 V while the hold is on.
+     - hbm in both configurations
+   * - 29
+     - m_tie's current out of pt reads as trigger current.
+     - serious
+     - The trigger figure counts current into pt and out of nt only, floored at zero, with tests
+       of both signs on both taps.
+     - holding; false-trigger rows; ``tests/test_figures.py``, ``tests/test_waveform.py``
+   * - 30
+     - The holding bench drives a released clamp to 11.6 V.
+     - minor
+     - The bench's current source has a compliance of a diode above 4 V, so a released clamp is
+       held below about 4.8 V.
+     - holding

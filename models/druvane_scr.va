@@ -259,10 +259,12 @@ module druvane_scr(a, nt, pt, k);
         gk = w / (rsh_pw_t * wn)
             + (mupw + dn / vt) * max(qf_n + qr_n, 0.0) / ((wn * 1e-4) * (wn * 1e-4));
 
-        // depletion charges
-        qj1 = area_a * `QDEP(v1, cja, pba, mj_a) + perim_a * `QDEP(v1, cjswa, phpa, mjsw_a);
-        qj2 = area_w * `QDEP(v2, cjw, pbw, mj_w) + perim_w * `QDEP(v2, cjsww, phpw, mjsw_w);
-        qj3 = area_k * `QDEP(v3, cjk, pbk, mj_k) + perim_k * `QDEP(v3, cjswk, phpk, mjsw_k);
+        // Depletion charges take the junction voltages as they are, not as limited. At the
+        // first transient step ngspice hands the model its initial limiting values, and a
+        // charge on those stored a false starting state that pushed mA into the first step.
+        qj1 = area_a * `QDEP(V(ai, nb), cja, pba, mj_a) + perim_a * `QDEP(V(ai, nb), cjswa, phpa, mjsw_a);
+        qj2 = area_w * `QDEP(V(pb, nb), cjw, pbw, mj_w) + perim_w * `QDEP(V(pb, nb), cjsww, phpw, mjsw_w);
+        qj3 = area_k * `QDEP(V(pb, ki), cjk, pbk, mj_k) + perim_k * `QDEP(V(pb, ki), cjswk, phpk, mjsw_k);
 
         // branches
         i_rnw = V(a, nb) * gnw;

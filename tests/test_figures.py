@@ -130,9 +130,9 @@ def test_hbm_refuses_record_that_ends_above_5v(tmp_path):
 def test_recorded_hbm_reports_a_source_left_charged(tmp_path):
     signals = dict(HBM_SIGNALS)
     signals["v_src"] = [(0, 2000.0), (400 * NS, 8.7)]
-    path = build(tmp_path, "hbm_pnp", 400 * NS, signals)
+    path = build(tmp_path, "hbm_estimates", 400 * NS, signals)
 
-    result = as_dict(figures.measure("hbm_pnp", path))
+    result = as_dict(figures.measure("hbm_estimates", path))
 
     assert result["source_end_v"] == pytest.approx(8.7)
     assert result["release_ma"] == pytest.approx(99.51, rel=1e-6)
@@ -144,6 +144,103 @@ def test_hbm_fast_peak(tmp_path):
     path = build(tmp_path, "hbm_fast", 100 * NS, {"v_pad": [(0, 0.0), (1 * NS, 7.5), (100 * NS, 1.0)]})
 
     assert figures.measure("hbm_fast", path) == [("peak_pad_v", pytest.approx(7.5))]
+
+
+def test_hbm_estimates_reports_a_source_left_charged(tmp_path):
+    signals = dict(HBM_SIGNALS)
+    signals["v_src"] = [(0, 2000.0), (400 * NS, 6.0)]
+    path = build(tmp_path, "hbm_estimates", 400 * NS, signals)
+
+    result = as_dict(figures.measure("hbm_estimates", path))
+
+    assert result["peak_pad_v"] == pytest.approx(9.0)
+    assert result["tail_peak_v"] == pytest.approx(4.5)
+    assert result["source_end_v"] == pytest.approx(6.0)
+
+
+# hbm_second
+
+SECOND_SIGNALS = {
+    "v_pad": [(0, 0.0), (1 * NS, 5.1), (300 * NS, 1.5), (20 * US, 1.5), (20.001 * US, 5.7),
+              (20.3 * US, 1.5), (30 * US, 1.5)],
+    "i_pad": [(0, 0.0), (2 * NS, 1.3), (300 * NS, 0.0), (20 * US, 0.0), (20.002 * US, 1.2),
+              (20.3 * US, 0.0), (30 * US, 0.0)],
+    "ic_npn": [(0, 0.0), (2 * NS, 0.9), (300 * NS, 0.0), (20 * US, 0.0), (20.002 * US, 0.4),
+               (20.3 * US, 0.0), (30 * US, 0.0)],
+    "ic_pnp": [(0, 0.0), (2 * NS, 0.6), (300 * NS, 0.0), (20 * US, 0.0), (20.002 * US, 0.7),
+               (20.3 * US, 0.0), (30 * US, 0.0)],
+    "v_src": [(0, 2000.0), (300 * NS, 1.5), (20 * US, 1.5), (20.0001 * US, 2001.5), (20.3 * US, 1.5),
+              (30 * US, 1.5)],
+    "v_vdd": [(0, 0.0), (1 * NS, 3.5), (10 * US, 0.9), (20 * US, 0.8), (20.001 * US, 3.5), (30 * US, 1.0)],
+}
+
+SECOND_FIGURES = ["first_peak_v", "second_peak_v", "peak_rise_v", "first_scr_ma", "second_scr_ma", "rail_v"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_hbm_second_figures(tmp_path, swap):
+    signals = dict(SECOND_SIGNALS)
+    if swap:
+        signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
+    path = build(tmp_path, "hbm_second", 30 * US, signals)
+
+    result = figures.measure("hbm_second", path, 20 * US)
+
+    assert [name for name, _ in result] == SECOND_FIGURES
+    assert as_dict(result) == {
+        "first_peak_v": pytest.approx(5.1),
+        "second_peak_v": pytest.approx(5.7),
+        "peak_rise_v": pytest.approx(0.6),
+        "first_scr_ma": pytest.approx(600.0),
+        "second_scr_ma": pytest.approx(400.0),
+        "rail_v": pytest.approx(0.8),
+    }
+
+
+def test_hbm_second_lower_than_first(tmp_path):
+    signals = dict(SECOND_SIGNALS)
+    signals["v_pad"] = [(0, 0.0), (1 * NS, 5.7), (300 * NS, 1.5), (20 * US, 1.5), (20.001 * US, 5.1),
+                        (20.3 * US, 1.5), (30 * US, 1.5)]
+    path = build(tmp_path, "hbm_second", 30 * US, signals)
+
+    result = as_dict(figures.measure("hbm_second", path, 20 * US))
+
+    assert result["first_peak_v"] == pytest.approx(5.7)
+    assert result["second_peak_v"] == pytest.approx(5.1)
+    assert result["peak_rise_v"] == pytest.approx(-0.6)
+
+
+@pytest.mark.parametrize("corners, where", [
+    ([(0, 2000.0), (20 * US, 6.0), (20.0001 * US, 2006.0), (20.3 * US, 1.5), (30 * US, 1.5)], "second zap"),
+    ([(0, 2000.0), (300 * NS, 1.5), (20 * US, 1.5), (20.0001 * US, 2001.5), (30 * US, 5.0)], "end of the record"),
+])
+def test_hbm_second_refuses_a_source_left_charged(tmp_path, corners, where):
+    signals = dict(SECOND_SIGNALS)
+    signals["v_src"] = corners
+    path = build(tmp_path, "hbm_second", 30 * US, signals)
+
+    with pytest.raises(WaveformError, match=f"v_src .* at the {where}"):
+        figures.measure("hbm_second", path, 20 * US)
+
+
+def test_hbm_second_refuses_bad_records(tmp_path):
+    signals = dict(SECOND_SIGNALS)
+    del signals["v_vdd"]
+    path = build(tmp_path, "hbm_second", 30 * US, signals)
+    with pytest.raises(WaveformError, match="no column 'v_vdd'"):
+        figures.measure("hbm_second", path, 20 * US)
+
+    path = build(tmp_path, "hbm_second", 30 * US, SECOND_SIGNALS)
+    with pytest.raises(WaveformError, match="outside the record"):
+        figures.measure("hbm_second", path, 31 * US)
+    with pytest.raises(WaveformError, match="needs --start"):
+        figures.measure("hbm_second", path)
+
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="line 41: .* is not a number"):
+        figures.measure("hbm_second", path, 20 * US)
 
 
 # turn_on

@@ -32,19 +32,23 @@ def label(axis, xlabel, ylabel, title):
 
 def hbm_plot(runs, out):
     t, v_pad, i_pad = load(runs / "hbm", "hbm", ["time", "v_pad", "i_pad"])
+    t_pnp, v_pnp = load(runs / "hbm_pnp", "hbm", ["time", "v_pad"])
     figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4))
 
-    early.plot(t * 1e9, v_pad, color="tab:blue")
+    early.plot(t * 1e9, v_pad, color="tab:blue", label="pad voltage")
+    early.plot(t_pnp * 1e9, v_pnp, color="tab:blue", linestyle="--", label="with the PNPs")
     early.set_xlim(0, 20)
     early.set_xlabel("time (ns)")
     early.set_ylabel("pad voltage (V)", color="tab:blue")
     early.axhline(5.5, color="grey", linestyle=":", linewidth=1)
+    early.legend(loc="lower right")
     current = early.twinx()
     current.plot(t * 1e9, i_pad, color="tab:red")
     current.set_ylabel("pad current (A)", color="tab:red")
     early.set_title("first 20 ns")
 
     whole.plot(t * 1e6, v_pad, color="tab:blue")
+    whole.plot(t_pnp * 1e6, v_pnp, color="tab:blue", linestyle="--")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("pad voltage (V)")
     whole.axhline(5.5, color="grey", linestyle=":", linewidth=1)
@@ -66,21 +70,9 @@ def turn_on_plot(runs, out):
     save(figure, out / "turn_on_tt.png")
 
 
-def pnp_plot(runs, out):
-    t, v_pad = load(runs / "hbm", "hbm", ["time", "v_pad"])
-    t_pnp, v_pnp = load(runs / "pnp", "hbm_pnp", ["time", "v_pad"])
-    figure, axis = plt.subplots(figsize=(6, 3.4))
-    axis.plot(t * 1e6, v_pad, label="gated benches (no vertical pnp)")
-    axis.plot(t_pnp * 1e6, v_pnp, label="string diodes as vertical pnps")
-    axis.axhline(5.5, color="grey", linestyle=":", linewidth=1)
-    label(axis, "time (us)", "pad voltage (V)", "HBM tail with the string's vertical pnps, schematic at tt")
-    save(figure, out / "hbm_pnp_tt.png")
-
-
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: plot.py RUNS OUT")
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
     hbm_plot(runs, out)
     turn_on_plot(runs, out)
-    pnp_plot(runs, out)

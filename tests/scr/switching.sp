@@ -2,13 +2,14 @@ Druvane SCR switching voltage and off-state leakage
 
 * anode current ramp, triggers open
 iramp 0 a pwl(0 0 10u 100m)
-nscr a nt pt 0 scrmod
+xscr a nt pt 0 scr_device
 
 * separate instance held at 2 V
 vleak off 0 2
-noff off ntoff ptoff 0 scrmod
+xoff off ntoff ptoff 0 scr_device
 
-.model scrmod druvane_scr
+* scr_device is written into the run folder with the geometry under test
+.include scr_device.inc
 
 .control
 set num_threads=1
@@ -37,9 +38,15 @@ repeat $&npts
 end
 let isw = tsw * 1e4 * 1e3
 let leak = -leak_meas * 1e9
+
+* largest current of the held instance over the whole run, operating point included
+let ileak = abs(i(vleak))
+let leak_peak = vecmax(ileak) * 1e6
+
 echo "vsw_v = $&vsw"
 echo "isw_ma = $&isw"
 echo "vend_v = $&vend_meas"
 echo "leak_na = $&leak"
+echo "leak_peak_ua = $&leak_peak"
 .endc
 .end

@@ -16,10 +16,11 @@ rpt_double ptsource pt_double 5
 vntrig ntsource 0 pwl(0 0 10n -5)
 rnt_double ntsource nt_double 500
 
-nsingle a_single nt_single pt_single 0 scrmod
-ndouble a_double nt_double pt_double 0 scrmod
+xsingle a_single nt_single pt_single 0 scr_device
+xdouble a_double nt_double pt_double 0 scr_device
 
-.model scrmod druvane_scr
+* scr_device is written into the run folder with the geometry under test
+.include scr_device.inc
 
 .control
 set num_threads=1
@@ -49,10 +50,19 @@ repeat $&npts
   let k = k + 1
 end
 
+* an anode still above 3 V at 200 ns has not turned on
 let ton_ptrig_ns = ton_single * 1e9
 let ton_double_ns = ton_double * 1e9
-echo "ton_ptrig_ns = $&ton_ptrig_ns"
-echo "ton_double_ns = $&ton_double_ns"
+if von_single < 3
+  echo "ton_ptrig_ns = $&ton_ptrig_ns"
+else
+  echo "ton_ptrig_ns = never"
+end
+if von_double < 3
+  echo "ton_double_ns = $&ton_double_ns"
+else
+  echo "ton_double_ns = never"
+end
 echo "on_ptrig_v = $&von_single"
 echo "on_double_v = $&von_double"
 .endc

@@ -6,9 +6,10 @@ rsource source a 50
 
 * 30 mA into pt with the same 10 ns rise
 itrigger 0 pt pwl(0 0 10n 30m)
-nscr a nt pt 0 scrmod
+xscr a nt pt 0 scr_device
 
-.model scrmod druvane_scr
+* scr_device is written into the run folder with the geometry under test
+.include scr_device.inc
 
 .control
 set num_threads=1
@@ -34,8 +35,13 @@ repeat $&npts
   let k = k + 1
 end
 
+* an anode still above 3 V at 200 ns has not turned on
 let ton_ns = ton * 1e9
-echo "ton_ns = $&ton_ns"
+if von_meas < 3
+  echo "ton_ns = $&ton_ns"
+else
+  echo "ton_ns = never"
+end
 echo "peak_v = $&vpeak_meas"
 echo "on_v = $&von_meas"
 .endc

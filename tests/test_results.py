@@ -1,0 +1,111 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import results
+
+CONFIG = ROOT / "signoff" / "druvane.toml"
+BEGIN = results.BEGIN.format(name="results")
+END = results.END.format(name="results")
+
+
+def write_values(folder, records):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},V,schematic" for row, where, value in records]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def document(tmp_path, text):
+    path = tmp_path / "doc.md"
+    path.write_text(text)
+    return path
+
+
+def table_line(path, label):
+    lines = [line for line in path.read_text().splitlines() if line.startswith(f"| {label} |")]
+    assert len(lines) == 1
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    # unequal values in both orders, so the worst must be picked, not the first
+    write_values(folder / "druvane", [
+        ("peak_pad_hbm", "tt", 4.9), ("peak_pad_hbm", "ss_cold", 5.1), ("peak_pad_hbm", "ff_hot", 4.8),
+        ("holding_hot", "tt temp=105", 2.7), ("holding_hot", "ss_cold temp=105", 2.6),
+        ("holding_hot", "ff_hot temp=105", 2.8),
+        ("false_trigger_step_trigger", "ss_cold vdd=1.98 sample 1", 6.0),
+        ("false_trigger_step_trigger", "ss_cold vdd=1.98 sample 2", 9.0),
+        ("false_trigger_step_trigger", "ff_hot vdd=1.98 sample 1", 12.0),
+        ("false_trigger_step_trigger", "ff_hot vdd=1.98 sample 2", 7.0),
+    ])
+    write_values(folder / "druvane_pnp", [
+        ("peak_pad_hbm", "tt", 5.2), ("peak_pad_hbm", "ss_cold", 5.0), ("peak_pad_hbm", "ff_hot", 4.7),
+        ("holding_hot", "tt temp=105", 2.9), ("holding_hot", "ss_cold temp=105", 2.5),
+    ])
+    return folder
+
+
+def test_rows_take_the_worst_at_each_corner(tmp_path, build):
+    path = document(tmp_path, f"intro\n{BEGIN}\nstale table\n{END}\nafter\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 0
+
+    assert table_line(path, "peak pad voltage, 2 kV HBM") == [
+        "peak pad voltage, 2 kV HBM", "at most 5.5 V", "4.9", "5.1", "4.8", "5.2", "schematic"]
+    assert table_line(path, "holding voltage at 105 C")[2:6] == ["2.7", "2.6", "2.8", "2.5"]
+    assert table_line(path, "trigger current, 0.5 V supply step")[2:5] == ["", "9", "12"]
+    assert table_line(path, "real-number model against transistors")[-1] == "not measured (signoff/pending)"
+    text = path.read_text()
+    assert text.startswith("intro\n") and text.endswith("after\n") and "stale table" not in text
+
+
+def test_missing_values_fail(tmp_path, build):
+    (build / "druvane_pnp" / "spec" / "values.csv").unlink()
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+    assert path.read_text() == f"{BEGIN}\n{END}\n"
+
+
+def test_garbled_value_fails(tmp_path, build, capsys):
+    values = build / "druvane" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("5.1,", "five,"))
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_document_without_a_table_fails(tmp_path, build):
+    path = document(tmp_path, "no table here\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+
+
+def test_discharge_table_reads_each_run(tmp_path, build):
+    for config, scale in (("druvane", 1.0), ("druvane_pnp", 2.0)):
+        for bench, names in (("hbm", ["peak_pad_v", "scr_ma", "release_ma", "tail_peak_v", "hold_us"]),
+                             ("hbm_fast", ["peak_pad_v"]),
+                             ("turn_on", ["below_3v3_ns", "on_time_ns", "pad_1us_v"]),
+                             ("holding", ["hold_v", "hold_ma", "hold_scr_ma", "hold_trigger_ua"])):
+            for index, corner in enumerate(results.CORNERS):
+                folder = build / config / "spec" / bench / (corner + ("_temp_105.0" if bench == "holding" else ""))
+                folder.mkdir(parents=True)
+                log = "".join(f"{name} = {scale * (index + 1) * (position + 1)}\n" for position, name in enumerate(names))
+                (folder / "post.log").write_text("hbm tt: something\n" + log)
+    begin, end = results.BEGIN.format(name="discharge"), results.END.format(name="discharge")
+    path = document(tmp_path, f"{begin}\n{end}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 0
+
+    hold = [line for line in path.read_text().splitlines() if "hold_v (V)" in line][0]
+    assert hold.split("|")[3:9] == [" 1 ", " 2 ", " 3 ", " 2 ", " 4 ", " 6 "]
+    release = [line for line in path.read_text().splitlines() if "release_ma" in line][0]
+    assert release.split("|")[3:9] == [" 3 ", " 6 ", " 9 ", " 6 ", " 12 ", " 18 "]

@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from the
-schematic with the SCR model at the corner named, run with `signoff sim` unless stated.
+schematic with the SCR model and the estimates of `druvane_clamp`, at the corner named, run with
+`signoff sim` unless stated.
 
 ## Kit diodes stall ngspice at small currents
 
@@ -10,90 +11,144 @@ HBM run stalled for minutes once the SCR current fell towards its holding curren
 one `diode_pd2nw_05v5` showed its current in steps of 15 uA (2^-16 A). The kit's subcircuit adds
 a series resistance `rs_int` so small that the diode current is the difference of two nearly
 equal node voltages divided by it, which leaves the current quantized and its derivative useless
-to Newton. Every kit diode is now instantiated with `rs_int=0`. The spreading resistance of each
-diode is estimated separately in `druvane_clamp`, so nothing is lost.
+to Newton. Every kit diode is instantiated with `rs_int=0`, and the spreading resistance of each
+diode is estimated separately in `druvane_clamp`.
 
 ## Floating string nodes drift
 
 Before the quantized diode current was found, n1 and the SCR anode grew from femtovolts to 1.2 V
-in alternating steps over about 1 us with the pad held low, and the run stopped. The string wells
-had no path to ground but their diodes. Each string well now carries its N-well to substrate
-junction, taken from the kit's vertical PNP with emitter and base tied. That junction is present
-on silicon, so it stays, although `rs_int=0` may have been enough on its own.
+in alternating steps over about 1 us with the pad held low. The string wells had no path to
+ground but their diodes. Each string well now carries its N-well to substrate junction, taken
+from the kit's vertical PNP with emitter and base tied. That junction is on silicon, so it stays,
+and it now lives in `druvane_string`, which has a vss port for it.
 
 ## Transistor bin with a negative Pclm
 
 `nfet_g5v0d10v5` with w=20 and nf=4 picked the 15 to 20 um bin, whose Pclm is negative at that
-edge, and ngspice stopped in parameter checking. The driver widths are now 24 um (4 fingers of
-6 um), clear of bin edges.
+edge, and ngspice stopped in parameter checking. Finger widths are kept at 6 um, clear of bin
+edges.
 
 ## Overshoot of 12 V before the SCR latches
 
 With the SCR at the model's default geometry (anode to cathode 2.2 um) and trigger devices of 120
-and 80 um, the pad reached 12 V 2 ns into the HBM pulse at tt, with the floating rail at 11 V. The
-SCR needed about 2 ns to latch after the trigger fired, and the 100 pF rail took the pulse until
-then. Wider trigger devices alone only brought it to 6.7 V (1000 and 2000 um). The SCR's anode and
-cathode are now 1.0 um apart, near the minimum for 5 V diffusion, which shortens both transit
-times by about five, and both trigger devices are 240 um. The peak was then 5.39 V at tt and
-5.48 V at ss_cold with a 50 um SCR.
+and 80 um, the pad reached 12 V 2 ns into the HBM pulse at tt. The SCR needed about 2 ns to latch
+after the trigger fired, and the 100 pF rail took the pulse until then. The anode and cathode are
+now 1.0 um apart, near the minimum for 5 V diffusion, which shortens both transit times by about
+five.
 
-## HBM tail left the pad at 8.4 V
+## The HBM tail and the holding voltage pulled against each other
 
-With the SCR's well ties 1.3 um from its emitters it held down to about 40 mA and released at
-530 ns with 60 V left on the HBM capacitor. The pad then charged the rail and settled at 8.4 V,
-because the detector, whose det node had followed vdd to 3 V, did not fire again on the slow rise.
-The well ties were moved to 30 um for the 50 um SCR (N-well 1 kohm, P-well 2.3 kohm), so the SCR
-holds down to about 1 mA. It released at 0.93 mA at tt with 4 V left on the source, and the tail
-peaked at 3.9 V. The 150 um SCR keeps the same well resistances with ties at 90 um.
+The first circuit chose the SCR's well ties 90 um from its emitters, so that it held down to about
+1 mA and released with little charge left on the HBM capacitor. That left the holding voltage at
+1.93 V at 105 C against 2.3 V, after three attempts (tie distance, a detector that fires again,
+and the far ties). With the string's vertical PNPs the same clamp released at 32 mA at the pad
+and left the pad at 8.7 V. Both were open. The hold and the P-well tie (`druvane_hold`, m_tie in
+`druvane_trigger`) resolve the conflict: the trigger stays on for 2.2 to 2.8 us after a firing,
+so the clamp carries the discharge to its end whatever its holding current, and once the trigger
+is off m_tie holds the P-well near VSS, so the clamp needs about 70 mA to stay latched and holds
+at 2.67 V at 105 C.
 
-## Holding voltage against the HBM tail (open)
+## Resized clamp peaked at 6.42 V at ss_cold
 
-The holding row asks for at least 2.3 V at 105 C. The clamp holds at its holding current, where
-the two string diodes drop only about 0.55 V each at 105 C, so a low holding current costs
-holding voltage. Three attempts were made:
+With the SCR at 450 um, its stripes estimated on the facing edge and its P-well as a 10.4 ohm
+spreading estimate, the first run with the hold peaked at 6.42 V at 1.09 ns. At 0.6 ns the rail
+was at 2.0 V but ngate only at 0.43 V. On a rail rising from zero, pgate rides up with the rail
+through the source's gate capacitance (240 um of pfet gate to its own well), so inv3's pfet sees
+little drive, and the sink starts late. Two changes cut the peak:
 
-1. Well-tie distance scanned from 3 to 15 um with the first driver. The holding voltage at 105 C
-   fell from 2.47 V (3 um, 10.5 mA) to 2.13 V (15 um). Up to 12 um the HBM source was left at
-   5.2 to 7.4 V after the discharge, so the pad sat above 5 V.
-2. A detector that fires again on the tail: inv1 with a 48 um pfet against a 0.42/20 um nfet, so
-   it trips at about one pfet threshold of lag. With ties at 4 to 6 um (holding 2.32 to 2.40 V
-   at 105 C) the pad still settled at 5.85 to 6.1 V, because the lag of a slowly rising rail
-   stays below a threshold, and the 1 us power-up ramp then fired the trigger (2.9 mA against
-   100 uA). It was reverted.
-3. Well ties at 30 um on the 50 um SCR: the tail peaks at 3.9 V, and the holding voltage is
-   2.00 V at 105 C (0.8 mA). With the 150 um SCR and its contact estimates (below) it is 1.93 V.
+1. A bypass pfet on ngate, gated by det, which lifts ngate as soon as the rail passes a threshold
+   above det. 96, 192 and 384 um gave 5.80, 5.71 and 5.10 V (the last with the larger sink).
+2. The sink at 480 um. With an ideal driver (ngate equal to the rail) the 240 um sink still
+   peaked at 5.31 V and the 480 um one at 4.83 V, so the sink, not the driver alone, set the
+   floor. The n-trigger works through the SCR's PNP, whose gain (about 60 at this spacing)
+   makes it the faster path into the P-well.
 
-The row stays open with 1.93 V as its figure.
+The peak is now 5.14 V at ss_cold, inside the 5.2 V target. These runs used the model build
+described below under "Conditional in the SCR model", so their figures are a few tens of mV off
+the final ones.
 
-## Vertical PNPs of the string (open)
+## Hold charged through an n-channel follower
 
-With each string junction simulated as the kit's vertical PNP (`make pnp-run`), the string is a
-Darlington into the substrate. The SCR carries 473 mA at the pad current's peak, the clamp
-releases at 32 mA at the pad instead of 0.82 mA, and the pad is left at 8.7 V. The gated benches
-omit these PNPs, so the case is listed as open.
+The first hold charged its timer through an nfet whose gate was its kick (then 20 ns), so the timer
+reached about a threshold below the rail. In the HBM the rail is at 3 to 4 V at the firing and
+the hold lasted 1.3 to 2 us, but the turn-on step fires with the rail near 1.9 V, and at ss_cold
+the timer started below the hold device's threshold. The trigger stopped after about 300 ns, the
+untriggered clamp let go of the 5 V source, and the pad sat at 5.0 V at 1 us. The timer is now
+charged to the rail by a pfet whose gate is the inverted kick. Its drain junction keeps the timer
+within a diode drop above a falling rail, which the hold tolerates. The turn-on step now keeps
+the trigger on for 1.03 us at ss_cold and ff_hot.
 
-## SCR contacts missing from the discharge path
+## Hold not set on a large rail
 
-The SCR model carries no emitter contact or diffusion resistance, and the kit's own bipolars put
-62 ohm um2 on a P+ emitter and 30 ohm um2 on an N+ one. Scaled by area that is 1.24 and 0.60 ohm
-on a 50 um SCR, which would leave it near 4 V at 1.33 A. The SCR's anode and cathode stripes now
-take the string diodes' rule instead, 70 ohm um over each stripe's perimeter, as rpar_anode and
-rpar_cathode in `druvane_clamp`. With 0.69 ohm each the 50 um SCR peaked at 6.06 V at tt and
-6.14 V at ss_cold. The SCR is now 150 um wide (0.23 ohm each, ties at 90 um), and the peak is
-5.22 V at tt and 5.37 V at ss_cold with the core's wire loads in place. The area scaling of the kit's bipolars is not used, because a
-stripe of that width is contacted along its length. That choice is an estimate, and the spread
-sweep doubles it with the others.
+The rail-load sweep ran the turn-on step with 2 pF to 10 nF on VDD. From 2 nF at tt and ff_hot
+and 5 nF at ss_cold, the trigger stopped within 100 to 800 ns and the pad rose to 3.9 to 5.0 V by
+1 us. Behind the step's 50 ohm a large rail rises over 100 ns or more, so ngate rises as slowly,
+and the hold's 20 ns differentiator turned that edge into less than a volt, below its inverter's
+threshold. The differentiator is now 200 ns (0.5 pF and 400 kohm). The trigger then stays on for
+the whole step up to 5 nF at every corner, with the HBM peak 3 mV higher at ss_cold and the hold
+0.2 us shorter. At 10 nF the rail rises over 500 ns and det follows it within a threshold at tt
+and ss_cold, so the detector does not fire at all. The datasheet states that range.
 
-## Sign-off refuses the VDD-floating benches
+## Power-up ramp fired the sink
 
-`signoff run` refuses hbm, turn_on and holding because their decks never use `{vdd}`, and asks for
-a reason on each row. The rows are locked, so no reason can be added, and in PS mode the decks have
-no supply to set. `make ps-rows` runs those benches with `signoff sim` at every corner in their
-place, and the rows are listed with a 'tool:' reason.
+After the bypass pfet was added, the 1 us power-up ramp gave 105 uA of trigger current in one
+mismatch sample at ff_hot (limit 100 uA). With the rail near 1 V and det 0.24 V behind it, inv1's
+1/4 um pull-down could not hold fire low against the skewed pfet, so pgate sat at 0.3 V and both
+the bypass and inv3 lifted ngate to 0.6 V, enough for the 480 um sink. inv1's nfet is now 4/1 um,
+and the worst sample is 7.4 uA. The HBM peak did not move.
+
+## Sidewall diode with no area
+
+The first split of the vertical PNP configuration gave each sidewall diode area=0. Every run
+stopped with "timestep too small" on that diode, because the kit's level 3 diode scales its
+high-injection knee (ik) by area. The PNP units now take the whole 11.56 um2 emitters that fit in
+the drawn P+, and the diode takes the area and perimeter left over.
+
+## Conditional in the SCR model
+
+The P-well spreading estimate entered the model as an instance parameter rpw, first written as a
+conditional expression. With that build, the model test's holding deck read 0.48 V at the paper's
+geometry, where rpw is zero and the well-sheet branch should have reproduced the earlier figures
+exactly, and the clamp's pad-data bench gave 0.16 uA of SCR current where the final build gives
+0.24 mA. Written as an if and else, the model reproduces the earlier figures at the paper's
+geometry to the last digit. Every figure in the documents comes from the if and else build.
+
+## Peak read low at the default tolerance
+
+The hbm deck first resolved the peak with breakpoints every 5 ps over the first 40 ns, at the
+default reltol of 1e-3. Halving the grid moved the ss_cold peak by 12 mV, and at tt and ff_hot
+grids from 10 ps to 0.6 ps scattered the peak over 30 mV with no trend. With reltol 1e-4 the
+same grids agree within 2 mV at ss_cold, 9 mV at tt and 1.5 mV at ff_hot, and the peak reads
+20 to 70 mV higher than before. The tester include now sets reltol 1e-4 with its 2.5 ps grid,
+and every HBM deck inherits both.
+
+## Second zap found the rail charged
+
+After a discharge the HBM capacitor keeps about 1.5 V, which holds the floating rail near 0.9 V
+at ss_cold through d_up. A second 2 kV zap from that state peaked 0.56 V above the first
+(5.69 V), because det starts at the rail, so the driver fires only once the rail has risen a
+threshold above its old level. A 20 Mohm bleed on VDD (`druvane_bleed`) empties the 100 pF rail
+in about 10 ms at 90 nA of quiescent current at 1.8 V. With the zaps a second apart the second
+peak is now within 10 mV of the first at ss_cold. Zaps closer than a few ms still see the rise.
+
+## Start-up kick from the model's limited charges
+
+The SCR model's own test held an instance at 2 V from its operating point and found up to 22 mA
+in the first 20 ps step, although the operating point was at the pA level. The model limits its
+junction voltages with pnjlim, and ngspice hands an OSDI model its initial limiting values at
+the first transient step, so depletion charges computed from the limited voltages stored a false
+starting state. A model without any limiting had no kick but lost the holding bench's release
+to "timestep too small". The depletion charges now take the unlimited junction voltages while
+the currents keep the limiting, and every bench's figures are unchanged.
+
+## Sign-off refused the VDD-floating benches
+
+`signoff run` refused hbm, turn_on and holding because their decks never use `{vdd}`, and the
+locked rows had no reason. The locked rows now carry one, and the stand-in runs were removed.
 
 ## Bench slips
 
 `>` inside an ngspice control block is output redirection, so the quiescent bench's comparison
-broke and left its figure undefined. It now uses `gt` and `le`. An AC result is a scalar,
-which cannot be indexed. signoff inlines only the file that a deck includes, so every deck
-includes `druvane_core.spice` as well as `druvane_clamp.spice`.
+broke and left its figure undefined. It uses `gt` and `le`. An AC result is a scalar, which
+cannot be indexed. signoff inlines only the file that a deck includes, so every deck includes
+`druvane_core.spice` as well as `druvane_clamp.spice`.
