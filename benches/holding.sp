@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(pad) i(vsense) @n.xdut.nscr[ic_npn] @n.xdut.nscr[ic_pnp] @n.xdut.nscr[ipt] @n.xdut.nscr[int] v(vdd)
-tran 2n 28u 0 20n
+tran 1n 28u 0 2n
 let v_pad = v(pad)
 let i_pad = i(vsense)
 let ic_npn = @n.xdut.nscr[ic_npn]

@@ -3,18 +3,18 @@
 * each est_ scales one estimate for the recorded sweep and is 1 otherwise
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt_core nt_core druvane_core
 
-* 450 um wide, so its stripes and its own drop stay small at 1.33 A; anode to
+* 600 um wide, so its stripes and its own drop stay small at 1.33 A; anode to
 * cathode 1.0 um, near the 0.33 + 0.34 um that 5 V diffusion needs across the
 * well edge, for short transit times; the n-well tie 90 um out, so the well
 * rests on nt and a small sink current starts the pnp
-nscr anode_scr nt pt cathode_scr druvane_scr_device w=450 lac=1.0 dnw=90 rpw={10.4*est_pw}
+nscr anode_scr nt pt cathode_scr druvane_scr_device w=600 lac=1.0 dnw=90 rpw={7.8*est_pw}
 .model druvane_scr_device druvane_scr
 
 * p-well spreading (rpw above): the p-well is the substrate, and the nearest
 * vss taps are the stripe that runs along the cathode 10 um out; two parallel
 * stripes on a half-space of the p-well's own resistivity (1.6e17 cm^-3,
 * 196 cm2/Vs, 0.20 ohm cm) give rho/(pi w) x 2 ln(4 d / a) with a = 1 um,
-* 1.41 ohm x 7.38 = 10.4 ohm; the lighter substrate below only raises it
+* 1.06 ohm x 7.38 = 7.8 ohm; the lighter substrate below only raises it
 
 * diode spreading, 70 ohm um over each drawn perimeter (the kit's
 * esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square junctions
@@ -25,14 +25,14 @@ rpar_up pad_bus pad_up {0.333*est_up}
 rpar_dn pad_bus pad_dn {1.4*est_dn}
 
 * scr stripes by the same rule on the facing edge only, since current leaves
-* each stripe towards the other: 70 ohm um / 450 um
-rpar_anode anode anode_scr {0.156*est_anode}
-rpar_cathode cathode_scr cathode {0.156*est_cathode}
+* each stripe towards the other: 70 ohm um / 600 um
+rpar_anode anode anode_scr {0.117*est_anode}
+rpar_cathode cathode_scr cathode {0.117*est_cathode}
 
-* metal: pad to the string and the scr cathode to the vss bus, 4 squares of
-* met3 and met4 in parallel at 0.047 ohm/sq each, plus vias
-rpar_pad pad pad_bus {0.1*est_pad}
-rpar_vss cathode vss {0.1*est_vss}
+* metal: pad to the string and the scr cathode to the vss bus, each 80 um of
+* met3 and met4 40 um wide in parallel (2 squares at 0.047 ohm/sq), plus vias
+rpar_pad pad pad_bus {0.05*est_pad}
+rpar_vss cathode vss {0.05*est_vss}
 * n1 between d1's well taps and d2's p+, 20 um of met2 and met3 20 um wide;
 * the core joins d1 and d2 inside, so this sits in series on the anode side
 rpar_n1 n1_route anode_route {0.034*est_n1}

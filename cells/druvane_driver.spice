@@ -16,5 +16,5 @@ xn3 ngate pgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=6.96 as=
 * source gate rides up with the rail through its own gate capacitance, so
 * inv3 starts late; this pfet lifts ngate as soon as the rail passes a
 * threshold above det.
-xp4 ngate det vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.5 nf=64 ad=111.36 as=111.36 pd=805.1 ps=805.1 mult=1 m=1
+xp4 ngate det vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=480 l=0.5 nf=80 ad=139.2 as=139.2 pd=1006.4 ps=1006.4 mult=1 m=1
 .ends druvane_driver

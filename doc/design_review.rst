@@ -24,14 +24,15 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - blocking
      - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
        ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 420 um
-       and d2 840 um of perimeter. The peak is 5.14 V and the pad capacitance 186 fF at ss_cold.
+       and d2 840 um of perimeter. The peak is 5.06 V and the pad capacitance 188 fF at ss_cold,
+       and 5.31 V with every estimate doubled.
      - hbm and pad_cap rows; ``make estimate-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that
        cannot fire again, so the pad heads for 8 to 10 V.
      - blocking
-     - The hold keeps the trigger on for 2.2 to 2.8 us, past ten time constants of the HBM
-       network, so the source is spent before the clamp lets go. The tail peaks at 3.38 V at
+     - The hold keeps the trigger on for 2.2 to 2.6 us, past ten time constants of the HBM
+       network, so the source is spent before the clamp lets go. The tail peaks at 3.32 V at
        ss_cold and 3.36 V with the PNPs.
      - hbm row over the whole discharge (release_ma, tail_peak_v, hold_us)
    * - 3
@@ -56,12 +57,12 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - serious
      - Judged in its own configuration at every corner (finding 14). The hold removes the tail's
        dependence on the release current.
-     - ``signoff/druvane_pnp.toml``; ``make pnp-whole``
+     - ``signoff/druvane_pnp.toml``; ``make pnp-units``
    * - 6
      - Main-function figure: a share of the pad current reads failures that do not matter.
      - serious
      - clamp_function rows judge the smaller of the two collector currents at the pad current's
-       peak: 1074 mA at ss_cold, 952 mA with the PNPs.
+       peak: 1043 mA at ss_cold, 919 mA with the PNPs.
      - clamp_function_tt, clamp_function
    * - 7
      - Displacement current in the trigger figure: a drain capacitance passes charge through nt on
@@ -74,12 +75,13 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - d_up spreading and m_source at ss_cold leave no margin in the trigger-assisted path.
      - serious
      - d_up carries its spreading estimate. The turn-on step never takes the pad past 3.3 V, and
-       the pad sits at 3.12 V at 1 us at ss_cold with the trigger on.
+       the pad sits at 3.10 V at 1 us at ss_cold with the trigger on.
      - turn_on at ss_cold
    * - 9
      - Quiescent current read too soon after a pad edge, while the floating string still charges.
      - minor
-     - Each pad level is held for 20 us and the last 1 us is averaged: 11.8 nA at tt.
+     - Each pad level is held for 20 us and the last 1 us is averaged: 107 nA at tt, of which
+       90 nA is the VDD bleed of finding 25.
      - quiescent row
    * - 10
      - Gated benches omit the string's vertical PNPs, so the macro can ship failing the tail.
@@ -113,34 +115,36 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        circuit released at 32.7 mA at the pad and left the pad near 9 V at ss_cold.
      - blocking
      - ``signoff/druvane_pnp.toml`` runs every bench and row with each junction of d1, d2 and d_up
-       split once (``cells/pnp``). With the PNPs the peak is 5.07 V, holding 2.71 V at 105 C, the
-       tail 3.36 V and the pad capacitance 193 fF at worst.
-     - both configurations at every corner; ``make pnp-whole``
+       split once (``cells/pnp``). With the PNPs the peak is 5.01 V, holding 2.72 V at 105 C, the
+       tail 3.36 V and the pad capacitance 194 fF at worst.
+     - both configurations at every corner; ``make pnp-units``
    * - 15
      - Holding voltage against the HBM tail: a far well tie passes the tail and fails holding, a
        near one the reverse, and a kicked clamp at a powered 1.98 V pad stays latched.
      - blocking
      - The hold carries the discharge, so the tail no longer depends on the holding current, and
-       m_tie (96/0.5 um) ties the P-well to VSS while the trigger is off. Holding is 2.67 V at
-       105 C, and the kicked SCR carries 1.2 nA 1 us after the kick at ss and ff, 105 C.
+       m_tie (96/0.5 um) ties the P-well to VSS while the trigger is off. Holding is 2.69 V at
+       105 C, and the kicked SCR carries 1.6 nA 1 us after the kick at ss and ff, 105 C.
      - holding_hot and latchup rows in both configurations; hbm tail
    * - 16
      - The hbm deck's 0.5 ns maximum step cuts the top off the pre-latch peak.
      - serious
-     - The tester adds 5 ps breakpoints over the first 40 ns, so the peak is resolved while the
-       8 us tail runs at a coarse step.
+     - The tester adds 2.5 ps breakpoints over the first 40 ns and sets reltol to 1e-4, so the
+       peak is resolved while the 8 us tail runs at a coarse step. Halving the grid moves the
+       peak by 4 mV at most.
      - hbm at every corner; ``make step-check``
    * - 17
      - The SCR stripe estimate counts both edges of each stripe.
      - serious
-     - rpar_anode and rpar_cathode take 70 ohm um over the 450 um facing edge, 0.156 ohm each.
+     - rpar_anode and rpar_cathode take 70 ohm um over the 600 um facing edge, 0.117 ohm each.
      - hbm at ss_cold; ``make estimate-sweep``
    * - 18
      - The SCR's P-well resistance is the sheet figure of an isolated P-well, though its P-well is
        the substrate that every VSS tap contacts.
      - serious
-     - rpw is a spreading estimate to the VSS tap stripe 10 um from the cathode, 10.4 ohm, stated
-       beside the instance. The model takes it as an instance parameter.
+     - rpw is a spreading estimate to the VSS tap stripe 10 um from the cathode, 7.8 ohm, stated
+       beside the instance. The model takes it as an instance parameter. It moves the peak more
+       than any other estimate (5.22 V at half, 4.94 V at twice, ss_cold).
      - ``make estimate-sweep`` (est_pw at half and twice)
    * - 19
      - The SCR model's own test runs another geometry, and its latch check times avalanche.
@@ -152,14 +156,14 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
    * - 20
      - The holding figure can be taken with the trigger on.
      - serious
-     - The holding bench prints the trigger current at the holding point (0.03 to 0.04 uA) and
+     - The holding bench prints the trigger current at the holding point (0.03 to 0.05 uA) and
        fails hold_v when it exceeds 100 uA.
      - holding_hot; ``tests/test_figures.py``
    * - 21
      - The sustained on-voltage of the turn-on step lies above 3.3 V at ss_cold once the trigger
        stops.
      - minor
-     - The hold keeps the trigger on through the held step, and pad_1us_v is 3.12 V at ss_cold.
+     - The hold keeps the trigger on through the held step, and pad_1us_v is 3.10 V at ss_cold.
        It is printed and stated in the datasheet.
      - turn_on (pad_1us_v)
    * - 22
@@ -169,41 +173,43 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - The hold is a timer set by the rising edge of ngate through a 20 ns differentiator. It
        charges a 2 pF timer to the rail and lets go when the timer falls through the hold
        device's threshold, whatever the rail. It cannot be set again while ngate stays high.
+       It lets go after 2.2 to 2.6 us in the HBM run and 1.75 to 2.96 us over the crossings.
      - hbm in both configurations (hold_us); hold_time_fast and hold_time_slow rows
    * - 23
      - The holding bench latches below the untriggered release current, so its figure is read
        with the trigger on, or never.
      - serious
      - The bench latches at 0.5 A, waits 8 us until the hold has let go, ramps down at 25 mA/us,
-       and prints the pad, SCR and trigger currents at the holding point (about 70 mA at the
-       pad, 80 mA with the PNPs).
+       and prints the pad, SCR and trigger currents at the holding point (about 88 mA at the
+       pad, 100 mA with the PNPs).
      - holding_hot
    * - 24
      - PNPs added beside the whole diodes count each emitter and well junction twice.
      - blocking
      - The PNP configuration replaces each diode by as many kit PNP units as fit in its drawn P+
        and a diode for the sidewall and area left over, with no separate well junction. The
-       count is written beside each split. Pad capacitance is 193 fF at ss_cold.
+       count is written beside each split. Pad capacitance is 194 fF at ss_cold.
      - pad_cap in both configurations
    * - 25
      - A second zap finds the rail charged and det at VDD, so the driver fires later.
      - serious
-     - The hold's source drains the rail to about 1 V during the discharge, so little charge is
-       left. The recorded run gives both peaks.
+     - A 20 Mohm bleed (``druvane_bleed``, 90 nA at 1.8 V) empties the rail in about 10 ms. Zaps
+       a second apart peak within 7 mV of each other. Zaps 20 us apart still rise 0.66 V at
+       ss_cold, which is listed.
      - ``make second-zap``
    * - 26
      - The SCR's budget line omits its stripes.
      - serious
-     - The SCR is 450 um wide, so its stripes carry 0.31 ohm together, and the latched pad sits at
-       4.7 V at 1.33 A at ss_cold.
+     - The SCR is 600 um wide, so its stripes carry 0.23 ohm together, and the latched pad sits at
+       4.48 V at 1.33 A at ss_cold.
      - hbm at ss_cold
    * - 27
      - The overshoot, not the latched voltage, sets the peak: ngate rose about 0.8 ns after the
        pad.
      - serious
-     - A 384 um bypass pfet lifts ngate from det as the rail rises, and the sink is 480 um. With
+     - A 480 um bypass pfet lifts ngate from det as the rail rises, and the sink is 600 um. With
        an ideal driver the 240 um sink peaked at 5.31 V, so the sink set the floor. The peak is
-       5.14 V at ss_cold, inside the 5.2 V target.
+       5.06 V at ss_cold (5.01 V with the PNPs), inside the 5.2 V target.
      - hbm at ss_cold in both configurations
    * - 28
      - The hold must keep m_sink on with the rail near 1 V, because m_source drains the rail late

@@ -101,12 +101,14 @@ ORDERS = (
 LISTED_MISSES = {
     ("paper", "hold_v", 27): "the model holds at 1.32 V, its well junction still forward biased",
     ("paper", "hold_v", "trend"): "the well junction's drop falls faster with temperature than the emitters'",
-    ("clamp", "vend_v", -40): "the clamp's holding current at -40 C is above the 100 mA where the ramp ends",
+    **{("clamp", "vend_v", temperature):
+       "the clamp's holding current at this temperature is above the 100 mA where the ramp ends"
+       for temperature in (-40, 27)},
     **{(geometry_name, "leak_peak_ua", temperature):
        "the operating point at 2 V lands on a conducting solution, which the first time step leaves"
        for geometry_name, temperature in (("paper", -40), ("paper", 105), ("clamp", -40))},
     **{("clamp", "latch_open_peak_v", temperature):
-       "the charging current of the 450 um by 90 um well junction turns the pnp on, so the ramp "
+       "the charging current of the clamp's wide well junction turns the pnp on, so the ramp "
        "latches it below avalanche (it does so with bv = 100 V as well)"
        for temperature in (27, 105)},
     **{("paper", check_name, temperature):

@@ -43,10 +43,10 @@ The first circuit chose the SCR's well ties 90 um from its emitters, so that it 
 1.93 V at 105 C against 2.3 V, after three attempts (tie distance, a detector that fires again,
 and the far ties). With the string's vertical PNPs the same clamp released at 32 mA at the pad
 and left the pad at 8.7 V. Both were open. The hold and the P-well tie (`druvane_hold`, m_tie in
-`druvane_trigger`) resolve the conflict: the trigger stays on for 2.2 to 2.8 us after a firing,
+`druvane_trigger`) resolve the conflict: the trigger stays on for 2.2 to 2.6 us after a firing,
 so the clamp carries the discharge to its end whatever its holding current, and once the trigger
-is off m_tie holds the P-well near VSS, so the clamp needs about 70 mA to stay latched and holds
-at 2.67 V at 105 C.
+is off m_tie holds the P-well near VSS, so the clamp needs about 88 mA to stay latched and holds
+at 2.69 V at 105 C.
 
 ## Resized clamp peaked at 6.42 V at ss_cold
 
@@ -63,9 +63,23 @@ little drive, and the sink starts late. Two changes cut the peak:
    floor. The n-trigger works through the SCR's PNP, whose gain (about 60 at this spacing)
    makes it the faster path into the P-well.
 
-The peak is now 5.14 V at ss_cold, inside the 5.2 V target. These runs used the model build
-described below under "Conditional in the SCR model", so their figures are a few tens of mV off
-the final ones.
+That brought the 450 um clamp to 5.14 V at ss_cold. These runs used the model build described
+below under "Conditional in the SCR model" and the default tolerance (see "Peak read low at the
+default tolerance"), so their figures are a few tens of mV off the final ones. The clamp was
+later widened (see "Doubled estimates passed the limit").
+
+## Doubled estimates passed the limit
+
+With every discharge-path estimate doubled together, the 450 um clamp peaked at 5.77 V at
+ss_cold (limit 5.5 V), although no estimate alone moved the peak by more than 0.2 V. Doubled,
+the peak is no longer the overshoot but the latched clamp at the current's peak, where the
+stripes, the string's spreading and the metal add about 1.1 V. A 720 um sink cut the nominal
+peak to 5.01 V but left the doubled one at 5.76 V. Two changes worked: the pad and VSS bus
+metal at twice the width (0.05 ohm each, doubled 5.52 V), and the SCR at 600 um, whose stripes
+carry 0.117 ohm each (doubled 5.31 V). The wider SCR's P-well spreading estimate falls from 10.4
+to 7.8 ohm, which asks for more trigger current, so the sink went to 600 um and the bypass pfet
+to 480 um. The nominal peak is then 5.06 V, the doubled one 5.31 V and the pad capacitance
+188 fF at ss_cold.
 
 ## Hold charged through an n-channel follower
 
@@ -140,6 +154,16 @@ the first transient step, so depletion charges computed from the limited voltage
 starting state. A model without any limiting had no kick but lost the holding bench's release
 to "timestep too small". The depletion charges now take the unlimited junction voltages while
 the currents keep the limiting, and every bench's figures are unchanged.
+
+## Holding bench fired the hold at the release
+
+In the vertical PNP configuration at ff_hot, 105 C, the holding bench read its holding point with
+7.1 mA of trigger current, so hold_v failed. At the clamp's release the solver stepped 17 ns at
+once, and the step landed with ngate high, the hold set and the trigger on. The hold is set by
+any rise of ngate fast enough to kick its differentiator, so a step that jumps across the
+release can set it. With the bench's largest step cut from 20 ns to 2 ns the release passes
+cleanly at every corner in both configurations, ngate stays below 1 mV, and the run takes about
+5 s.
 
 ## Sign-off refused the VDD-floating benches
 

@@ -142,31 +142,31 @@ Figures at the paper geometry:
 | peak anode voltage, pt and nt open latch_open_peak_v (V) | 18.14 | 19.21 | 20.48 |
 | anode voltage at 20 ns, triggered latch_end_v (V) | 1.548 | 1.700 | 1.881 |
 
-Figures at the clamp geometry (w=450 lac=1 dnw=90 rpw=10.4):
+Figures at the clamp geometry (w=600 lac=1 dnw=90 rpw=7.8):
 
 | figure | -40 C | 27 C | 105 C |
 |---|---|---|---|
 | switching voltage vsw_v (V) | 16.42 | 17.26 | 18.23 |
-| current at switching isw_ma (mA) | 2.5 | 2.0 | 1.4 |
-| anode voltage at the ramp's 100 mA end vend_v (V) | 8.81 | 1.16 | 1.22 |
-| leakage at 2 V leak_na (nA) | 0.002 | 0.0071 | 7.1 |
-| peak current at 2 V leak_peak_ua (uA) | 109126 | 7.1e-6 | 0.0071 |
-| holding voltage hold_v (V) | 1.144 | 1.138 | 1.119 |
-| holding current hold_ma (mA) | 118.3 | 83.8 | 54.9 |
-| on-resistance ron_ohm (ohm) | 0.106 | 0.135 | 0.168 |
-| anode voltage at 1.33 A v_1a33_v (V) | 1.377 | 1.484 | 1.612 |
-| anode voltage at 21.99 us release_end_v (V) | 15.87 | 16.85 | 18.04 |
-| holding deck time steps run_steps | 4421 | 4421 | 4420 |
+| current at switching isw_ma (mA) | 3.352 | 2.706 | 1.826 |
+| anode voltage at the ramp's 100 mA end vend_v (V) | 9.699 | 7.484 | 1.168 |
+| leakage at 2 V leak_na (nA) | 0.002029 | 0.008765 | 9.401 |
+| peak current at 2 V leak_peak_ua (uA) | 1.455e+05 | 8.765e-06 | 0.009401 |
+| holding voltage hold_v (V) | 1.144 | 1.138 | 1.12 |
+| holding current hold_ma (mA) | 157.7 | 111.9 | 73.31 |
+| on-resistance ron_ohm (ohm) | 0.1078 | 0.1369 | 0.1695 |
+| anode voltage at 1.33 A v_1a33_v (V) | 1.351 | 1.452 | 1.571 |
+| anode voltage at 21.99 us release_end_v (V) | 15.8 | 16.78 | 17.94 |
+| holding deck time steps run_steps | 4421 | 4420 | 4420 |
 | turn-on, p-trigger current ton_ns (ns) | never | never | never |
-| turn-on, p-trigger alone ton_ptrig_ns (ns) | 15.01 | 9.81 | 8.11 |
-| turn-on, double trigger ton_double_ns (ns) | 2.03 | 2.17 | 2.61 |
-| latch time, triggered latch_ns (ns) | 0.575 | 0.535 | 0.500 |
-| latch time, pt and nt open latch_open_ns (ns) | 0.535 | 0.455 | 0.385 |
-| peak anode voltage, triggered latch_peak_v (V) | 1.96 | 1.88 | 1.72 |
-| peak anode voltage, pt and nt open latch_open_peak_v (V) | 10.21 | 8.87 | 7.65 |
-| anode voltage at 20 ns, triggered latch_end_v (V) | 1.376 | 1.483 | 1.609 |
+| turn-on, p-trigger alone ton_ptrig_ns (ns) | never | 10.81 | 8.726 |
+| turn-on, double trigger ton_double_ns (ns) | 8.226 | 6.466 | 2.366 |
+| latch time, triggered latch_ns (ns) | 0.6947 | 0.6247 | 0.5697 |
+| latch time, pt and nt open latch_open_ns (ns) | 0.6647 | 0.5497 | 0.4547 |
+| peak anode voltage, triggered latch_peak_v (V) | 2.08 | 1.999 | 1.817 |
+| peak anode voltage, pt and nt open latch_open_peak_v (V) | 10.16 | 8.653 | 7.186 |
+| anode voltage at 20 ns, triggered latch_end_v (V) | 1.351 | 1.45 | 1.569 |
 
-At the clamp geometry 30 mA into pt alone does not turn the SCR on, because the P-well's 10.4 ohm to the taps keeps the cathode junction below its turn-on voltage. No bound applies there.
+At the clamp geometry 30 mA into pt alone does not turn the SCR on, because the P-well's 7.8 ohm to the taps keeps the cathode junction below its turn-on voltage. No bound applies there.
 
 The checks below stay in the test as listed misses. The runner prints them as MISS, and they do not fail it.
 
@@ -174,17 +174,17 @@ The checks below stay in the test as listed misses. The runner prints them as MI
 |---|---|---|---|
 | hold_v at 27 C, 1.35 V to 1.65 V | paper | 1.318 V | the well junction is still forward biased at the holding point |
 | hold_v falling with temperature | paper | 1.284, 1.318, 1.352 V | the well junction's drop falls faster with temperature than the emitters' |
-| leak_peak_ua at most 1 uA | paper at -40 C and 105 C, clamp at -40 C | 50 mA, 29 mA, 109 mA | the operating point at 2 V lands on a conducting solution, which the first time step leaves |
-| vend_v at most 3 V at -40 C | clamp | 8.81 V | the holding current at -40 C (118 mA) lies above the ramp's 100 mA end |
+| leak_peak_ua at most 1 uA | paper at -40 C and 105 C, clamp at -40 C | 50 mA, 29 mA, 146 mA | the operating point at 2 V lands on a conducting solution, which the first time step leaves |
+| vend_v at most 3 V at -40 C and 27 C | clamp | 9.70 V, 7.48 V | the holding current at -40 C and 27 C (158 mA and 112 mA) lies above the ramp's 100 mA end |
 | latch_peak_v at most 5 V | paper, every temperature | 15.52, 16.52, 17.73 V | 1.33 A into 50 um is nine times the clamp's current density, and the trigger drive cannot follow it |
 | latch_peak_v below half of latch_open_peak_v | paper, every temperature | 15.52 against 18.14 V, 16.52 against 19.21 V, 17.73 against 20.48 V | as above |
-| latch_open_peak_v at least 10 V | clamp at 27 C and 105 C | 8.87 V, 7.65 V | the well junction's charging current turns the PNP on, so the ramp latches the SCR below avalanche |
+| latch_open_peak_v at least 10 V | clamp at 27 C and 105 C | 8.65 V, 7.19 V | the well junction's charging current turns the PNP on, so the ramp latches the SCR below avalanche |
 
 An earlier build computed the depletion charges from the limited junction voltages, and the 2 V instance then drew 2 mA to 22 mA at the first time step (20 ps) at 27 C and 105 C, whatever its operating point. ngspice hands an OSDI model its initial limiting values at the first transient step, so the charges stored a false starting state. The charges now take the unlimited voltages, and those three checks pass.
 
 The holding voltage at the paper geometry rises with temperature instead of falling. At its holding point the model is still in high injection with the well junction forward biased. Between -40 C and 105 C the anode and cathode junction drops there fall by 0.8 mV/K and 0.6 mV/K, while the well-junction drop, which subtracts, falls by 1.7 mV/K (from 0.93 V to 0.68 V). The emitter contacts, which the model leaves out (see Limits), would give 1.349 V, 1.364 V and 1.385 V at -40 C, 27 C and 105 C, which still rise. The gains follow the temperature laws that ngspice applies to the kit bipolars (tbf1 and tbf2 for the NPN, xtb for the PNP). No omitted or misstated term was found whose physics both adds the missing 0.2 V and makes the holding voltage fall with temperature, so the model is not adjusted to meet either check.
 
-At the clamp geometry the trigger drive latches the SCR within 0.6 ns of the start of the ramp, with the anode at 1.7 V to 2.0 V, while the open instance rises to 7.6 V to 10.2 V first. The open instance does not latch by avalanche there. The ramp charges the 450 um by 90 um well junction through the forward-biased anode junction, and that charging current is base current for the PNP. With the avalanche removed (bv = 100 V) it latches at the same time, at 7.7 V to 11.2 V. The trigger drive holds up with less current. With 10 mA and 40 mA the triggered peak is 3.5 V to 5.0 V, and with 20 mA and 60 mA it is 2.3 V to 3.2 V.
+At the clamp geometry the trigger drive latches the SCR within 0.7 ns of the start of the ramp, with the anode at 1.8 V to 2.1 V, while the open instance rises to 7.2 V to 10.2 V first. The open instance does not latch by avalanche there. The ramp charges the 600 um by 90 um well junction through the forward-biased anode junction, and that charging current is base current for the PNP. Runs of the earlier 450 um geometry showed the same with the avalanche removed (bv = 100 V), which latched at the same time at 7.7 V to 11.2 V, and with less trigger drive: 10 mA and 40 mA gave a triggered peak of 3.5 V to 5.0 V, and 20 mA and 60 mA gave 2.3 V to 3.2 V.
 
 At the paper geometry both instances latch by avalanche at the same time, the triggered anode 2.6 V to 2.8 V below the open one. The same trigger drive with 0.148 A, which is the clamp's current density in a 50 um SCR, latches it at 1.6 V to 1.7 V against 17.4 V to 19.4 V open.
 
@@ -195,7 +195,7 @@ At -40 C the leakage figure (2 pA) is set by the simulator's gmin, not by the ju
 ## Limits
 
 - The on-resistance is the high-injection slope 2 n Vt / I of the two emitter junctions, so it does not fall with width. A clamp that needs less than about 0.1 ohm cannot get it by widening the SCR.
-- Without trigger current the anode rises until the SCR latches by avalanche or, at the clamp's 450 um by 90 um well junction, by the junction's charging current turning the PNP on (7.6 to 10.2 V). The trigger currents of the clamp latch it below 2 V.
+- Without trigger current the anode rises until the SCR latches by avalanche or, at the clamp's 600 um by 90 um well junction, by the junction's charging current turning the PNP on (7.6 to 10.2 V). The trigger currents of the clamp latch it below 2 V.
 - The junction voltages are limited with pnjlim for the currents, but the depletion charges take the unlimited voltages. ngspice hands an OSDI model its initial limiting values at the first transient step, and charges on those stored a false starting state that pushed up to 0.17 A into the first step.
 - The SCR has more than one operating point at a stiff 2 V, because 2 V lies above its holding voltage. At -40 C (both geometries) and at 105 C (the paper's geometry) ngspice finds a conducting one on the negative-resistance branch, which falls back to blocking within the first time steps.
 - The emitter contacts and diffusions are not modelled. The kit bipolars with the same emitters carry 62 ohm um^2 (pnp_05v5 W3p40L3p40, 5.38 ohm on 11.56 um^2) and 30 ohm um^2 (npn_05v5 W1p00L1p00 and W1p00L2p00) of emitter resistance, which is 1.24 ohm at the anode and 0.60 ohm at the cathode at the defaults. Placed in series inside the model, they raise the holding voltage at 27 C by 46 mV, the on-resistance to 1.94 ohm and the anode voltage at 1.33 A to 4.06 V, which fails the on-resistance and latch checks. They must be carried wherever the discharge path is budgeted.
