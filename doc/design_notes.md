@@ -162,7 +162,7 @@ In the vertical PNP configuration at ff_hot, 105 C, the holding bench read its h
 once, and the step landed with ngate high, the hold set and the trigger on. The hold is set by
 any rise of ngate fast enough to kick its differentiator, so a step that jumps across the
 release can set it. With the bench's largest step cut from 20 ns to 2 ns the release passes
-cleanly at every corner in both configurations, ngate stays below 15 mV, and the run takes about
+cleanly at every corner in both configurations, ngate stays below 30 mV, and the run takes about
 5 s.
 
 ## Sign-off refused the VDD-floating benches
