@@ -5,7 +5,7 @@ druvane 2 kV human-body-model discharge into the pad, vdd floating
 .param vhbm=2060 lhbm=1.5u tgrid=5p crail=100p
 .include benches/hbm_tester.sp
 
-* macro, vdd floating on the least rail load the integrator must provide
+* macro, vdd floating on the 100 pF rail load that the rows assume
 xdut pad vdd 0 druvane_clamp
 crail vdd 0 {crail}
 

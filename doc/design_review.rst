@@ -39,9 +39,9 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - Overshoot before the SCR latches: the rail and the trigger paths alone carry the pad until
        the SCR latches.
      - blocking
-     - The rail load is 100 pF, stated as the least the integrator must provide. The SCR's anode
-       and cathode are 1.0 um apart, near the kit's minimum for 5 V diffusion, which cuts the
-       transit times. See also finding 27.
+     - The rows assume a 100 pF rail load, and the recorded sweep holds the peak within the row
+       from 2 pF to 10 nF. The SCR's anode and cathode are 1.0 um apart, near the kit's minimum
+       for 5 V diffusion, which cuts the transit times. See also finding 27.
      - hbm at ss_cold; ``make rail-sweep``; model test latch check
    * - 4
      - Turn-on against the temperature window: the clamp's sustained on-voltage at 34 mA lies near
