@@ -5,10 +5,9 @@ double-triggered SCR, 600 um wide, carries the discharge in series with two P+/N
 RC detector between VDD and VSS fires a three-stage driver on a fast rail edge. The driver turns
 on a 240 um PMOS that pushes current into the SCR's P-well and a 600 um NMOS that pulls current
 out of its N-well. A hold keeps the detector's output low for 2.2 to 2.6 us after a firing, and a
-96 um NMOS ties the P-well to VSS whenever the trigger is off. A 20 Mohm bleed empties the
-floating rail between discharges. In PS mode VDD floats, and the pad
-charges it through the pad-to-VDD diode. NS mode is clamped by the N+/P-well diode from VSS to the
-pad.
+96 um NMOS ties the P-well to VSS whenever the trigger is off. In PS mode VDD floats, and the pad
+charges it through the pad-to-VDD diode, while a 20 Mohm bleed empties the rail between
+discharges. NS mode is clamped by the N+/P-well diode from VSS to the pad.
 
 Every figure here is from the schematic: kit devices, the SCR compact model, the estimated
 discharge-path resistances of `druvane_clamp` and the core's estimated wire loads, with no layout
