@@ -1,17 +1,32 @@
 BUILD := build
 OSDI := $(BUILD)/druvane_scr.osdi
+GDS := $(BUILD)/gds/druvane_core.gds
+NETLIST := $(BUILD)/extracted/druvane_core_sim.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit model-test hbm signoff results plots clean
+.PHONY: all build gds test unit model-test hbm signoff results plots layout-plot clean
 
 all: build
 
-build: $(OSDI)
+build: $(OSDI) $(GDS) $(NETLIST)
 
 $(OSDI): models/druvane_scr.va
 	mkdir -p $(BUILD)
 	openvaf $< -o $@
+
+$(GDS): layout/druvane_core.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/druvane_core.tcl </dev/null
+	test -s $@
+
+gds: $(GDS)
+
+# Magic's netlist through sign-off's own extraction, then rs_int=0 on the diodes
+$(NETLIST): $(GDS) layout/junction_rs.py $(wildcard cells/*.spice)
+	signoff extract signoff/druvane_core.toml druvane_core
+	python3 layout/junction_rs.py $(BUILD)/extracted/druvane_core.spice $@
 
 unit:
 	python3 -m pytest -q tests
@@ -42,6 +57,10 @@ plots: $(OSDI)
 	signoff sim signoff/druvane_pnp.toml hbm --corner tt --out $(BUILD)/plots/hbm_pnp
 	signoff sim signoff/druvane.toml turn_on --corner tt --out $(BUILD)/plots/turn_on
 	python3 doc/plots/plot.py $(BUILD)/plots doc/plots
+
+layout-plot: $(GDS)
+	$(PYTHON_EXE) doc/plots/layout.py $(GDS) druvane_core doc/plots/layout.png 1400 150
+	$(PYTHON_EXE) doc/plots/layout.py $(GDS) druvane_core doc/plots/layout_active.png 1100 230 -2,-3,294,55
 
 clean:
 	rm -rf $(BUILD)

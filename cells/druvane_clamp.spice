@@ -19,9 +19,9 @@ nscr anode_scr nt pt cathode_scr druvane_scr_device w=600 lac=1.0 dnw=90 rpw={7.
 * diode spreading, 70 ohm um over each drawn perimeter (the kit's
 * esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square junctions
 * of 100, 200 and 300 um2, so 70 ohm um sits at the high side)
-rpar_d1 pad_bus pad_string {0.167*est_d1}
+rpar_d1 pad_bus pad_string {0.278*est_d1}
 rpar_d2 anode_string n1_route {0.083*est_d2}
-rpar_up pad_bus pad_up {0.333*est_up}
+rpar_up pad_bus pad_up {0.667*est_up}
 rpar_dn pad_bus pad_dn {1.4*est_dn}
 
 * scr stripes by the same rule on the facing edge only, since current leaves
@@ -33,7 +33,9 @@ rpar_cathode cathode_scr cathode {0.117*est_cathode}
 * met3 and met4 40 um wide in parallel (2 squares at 0.047 ohm/sq), plus vias
 rpar_pad pad pad_bus {0.05*est_pad}
 rpar_vss cathode vss {0.05*est_vss}
-* n1 between d1's well taps and d2's p+, 20 um of met2 and met3 20 um wide;
+* n1 between d1's well taps and d2's p+, taken as 20 um of met2 and met3
+* 20 um wide; the drawn spine is shorter (2.6 um of a 28 um wide sheet), but
+* the comb fingers that feed it run on met1 alone for half their length, and
 * the core joins d1 and d2 inside, so this sits in series on the anode side
 rpar_n1 n1_route anode_route {0.034*est_n1}
 * d2 to the scr anode, 40 um of met3 and met4 30 um wide, 1.3 squares each

@@ -13,8 +13,9 @@ xkickn kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as
 * keeps the timer within a diode drop above it
 xcharge tmr kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=14.9 ps=14.9 mult=1 m=1
 
-* timer, 900 kohm and 2 pF
-xtimer tmr vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mult=1 m=1
+* timer, 900 kohm and 2 pF, as two units of the detector's 22 x 22 um
+* capacitor, so the hold tracks the detector's capacitance
+xtimer tmr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=2
 xtimer_res tmr vss vss sky130_fd_pr__res_high_po w=0.35 l=900 mult=1 m=1
 
 * holds det at vss while the timer is above a threshold, whatever the rail

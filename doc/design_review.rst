@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began (findings 1 to 9), and a second review of the plan
 added four more (10 to 13). The first circuit was then reviewed as built, with its benches rerun
 (14 to 21), and the revised plan was reviewed once more (22 to 26) and run with stand-ins (27 to
-30). Each finding is held to a test or a recorded run. Figures quoted here come from the
+30). The drawn core was reviewed with its extraction (31 to 37), and the figures of rows 1, 27 and
+31 to 37 come from the extracted core where they say so. Each finding is held to a test or a recorded run. Figures quoted here come from the
 schematic with the SCR model and the estimates of ``druvane_clamp``, at the corner named, from
 the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
 ``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
@@ -23,9 +24,10 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        not hundredths, and the pad passes 7 V at ss_cold.
      - blocking
      - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
-       ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 420 um
-       and d2 840 um of perimeter. The peak is 5.06 V and the pad capacitance 188 fF at ss_cold,
-       and 5.31 V with every estimate doubled.
+       ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 252 um
+       and d2 840 um of perimeter. On the extracted core the peak is 5.21 V and the pad
+       capacitance 215 fF at ss_cold. With every estimate doubled the peak was 5.31 V, recorded
+       on the schematic before the core was drawn.
      - hbm and pad_cap rows; ``make estimate-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that
@@ -209,7 +211,8 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - serious
      - A 480 um bypass pfet lifts ngate from det as the rail rises, and the sink is 600 um. With
        an ideal driver the 240 um sink peaked at 5.31 V, so the sink set the floor. The peak is
-       5.06 V at ss_cold (5.01 V with the PNPs), inside the 5.2 V target.
+       5.06 V at ss_cold on the schematic, inside the 5.2 V target. On the extracted core, with
+       the smaller d1 and d_up of finding 31, it is 5.21 V (5.09 V with the PNPs, schematic).
      - hbm at ss_cold in both configurations
    * - 28
      - The hold must keep m_sink on with the rail near 1 V, because m_source drains the rail late
@@ -231,3 +234,54 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - The bench's current source has a compliance of a diode above 4 V, so a released clamp is
        held below about 4.8 V.
      - holding
+   * - 31
+     - The diodes' straps overlap their own other terminal, and the extracted coupling sits in
+       parallel with d1, d_up and d_dn, straight on the pad (394 fF at ss_cold).
+     - blocking
+     - Comb straps with no overlap between a diode's terminals, d1 cut to 12 stripes and d_up to
+       5, and d_dn's strap redrawn. 215 fF at ss_cold on the extracted core. The design notes
+       give the three steps.
+     - pad_cap row on the extracted core
+   * - 32
+     - Magic writes the diode stripes without ``rs_int=0``, so the kit's default returns and the
+       operating point of the string's nodes fails.
+     - serious
+     - The clamp is signed off on Magic's netlist with ``rs_int=0`` added to each junction diode
+       (``layout/junction_rs.py``, the ``extracted`` key of ``signoff/druvane.toml``). The core's
+       own configuration runs on Magic's netlist as written.
+     - every row of ``signoff/druvane.toml``; ``signoff/druvane_core.toml``
+   * - 33
+     - The estimated wire loads (``cwire_*``) were 5 to 20 fF per net, but the drawn gate lines
+       carry 130 to 300 fF and det 136 fF.
+     - serious
+     - The estimates left the schematic and the extraction carries the wiring (2.2 pF over the
+       core, most of it the supply buses). The peak rose from 5.06 to 5.13 V at ss_cold before
+       the diode cuts, and the hold from 2.57 to 2.84 us, also from the resistor bars' heads.
+     - hbm and hold rows on the extracted core
+   * - 34
+     - The string's wells are junctions to the substrate that the extraction does not hold as
+       devices.
+     - minor
+     - Magic carries the wells' area capacitance. Their forward conduction would matter only
+       for a well pulled below VSS, which no PS-mode bench does. The PNP configuration keeps
+       them as the units' base to collector junctions.
+     - pad_cap; ``signoff/druvane_pnp.toml``
+   * - 35
+     - A layout slip on the trigger line, such as a missing via, leaves the sink's gate apart
+       from the driver.
+     - serious
+     - LVS of the drawn core catches it. A planted patch removes the via2 on ngate.
+     - ``tests/faults/ngate_via_missing.patch`` in ``signoff/druvane_core.toml``
+   * - 36
+     - The string's comb fingers carry 84 to 157 mA per um of metal 1 at their roots during the
+       1.33 A pulse, and d_dn's plate 169 mA per um in NS mode. The kit gives only DC limits.
+     - serious
+     - Not fixed. Wider fingers add coupling onto the pad, which the pad capacitance row cannot
+       take. Stated in the datasheet's limitations, to be judged against the fab's pulsed
+       current data.
+     - none in CI; the figures are in the comments of ``layout/druvane_core.tcl``
+   * - 37
+     - The timer capacitor (31 x 31 um) is above the MIM generator's 30 um side.
+     - minor
+     - Two 22 x 22 um units, the detector's own unit, 1.97 pF in place of 1.95 pF.
+     - hold rows

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -11,6 +12,11 @@ import results
 CONFIG = ROOT / "signoff" / "druvane.toml"
 BEGIN = results.BEGIN.format(name="results")
 END = results.END.format(name="results")
+
+
+def write_layout(folder, figures):
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"figures": figures}))
 
 
 def write_values(folder, records):
@@ -49,6 +55,7 @@ def build(tmp_path):
         ("peak_pad_hbm", "tt", 5.2), ("peak_pad_hbm", "ss_cold", 5.0), ("peak_pad_hbm", "ff_hot", 4.7),
         ("holding_hot", "tt temp=105", 2.9), ("holding_hot", "ss_cold temp=105", 2.5),
     ])
+    write_layout(folder / "druvane_core", {"druvane_core.area_um2": 35870.98, "druvane_core.wiring_fF": 2170.9})
     return folder
 
 
@@ -62,6 +69,8 @@ def test_rows_take_the_worst_at_each_corner(tmp_path, build):
     assert table_line(path, "holding voltage at 105 C")[2:6] == ["2.7", "2.6", "2.8", "2.5"]
     assert table_line(path, "trigger current, 0.5 V supply step")[2:5] == ["", "9", "12"]
     assert table_line(path, "real-number model against transistors")[-1] == "not measured (signoff/pending)"
+    assert table_line(path, "core area, drawn")[1:5] == ["no limit", "35871 um2", "35871 um2", "35871 um2"]
+    assert table_line(path, "core wiring capacitance")[-1] == "extracted"
     text = path.read_text()
     assert text.startswith("intro\n") and text.endswith("after\n") and "stale table" not in text
 
@@ -109,3 +118,35 @@ def test_discharge_table_reads_each_run(tmp_path, build):
     assert hold.split("|")[3:9] == [" 1 ", " 2 ", " 3 ", " 2 ", " 4 ", " 6 "]
     release = [line for line in path.read_text().splitlines() if "release_ma" in line][0]
     assert release.split("|")[3:9] == [" 3 ", " 6 ", " 9 ", " 6 ", " 12 ", " 18 "]
+
+
+def test_rows_come_through_the_includes():
+    names = [row["name"] for row in results.read_rows(CONFIG)]
+    assert "peak_pad_hbm" in names and "hold_time_fast" in names and "latchup" in names
+
+
+def test_missing_layout_figure_fails(tmp_path, build, capsys):
+    write = build / "druvane_core" / "report.json"
+    write.write_text(json.dumps({"figures": {"druvane_core.area_um2": 1.0}}))
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+    assert "druvane_core.wiring_fF" in capsys.readouterr().err
+
+
+def test_configured_netlist_reads_as_extracted(tmp_path, build):
+    values = build / "druvane" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",configured"))
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 0
+    assert table_line(path, "peak pad voltage, 2 kV HBM")[-1] == "extracted"
+
+
+def test_unknown_netlist_fails(tmp_path, build, capsys):
+    values = build / "druvane" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",guessed", 1))
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+    assert "unknown netlist" in capsys.readouterr().err

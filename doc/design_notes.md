@@ -19,8 +19,10 @@ diode is estimated separately in `druvane_clamp`.
 Before the quantized diode current was found, n1 and the SCR anode grew from femtovolts to 1.2 V
 in alternating steps over about 1 us with the pad held low. The string wells had no path to
 ground but their diodes. Each string well now carries its N-well to substrate junction, taken
-from the kit's vertical PNP with emitter and base tied. That junction is on silicon, so it stays,
-and it now lives in `druvane_string`, which has a vss port for it.
+from the kit's vertical PNP with emitter and base tied. Once `rs_int=0` removed the drift, the
+wells were left to the drawn core: Magic's extraction carries their area capacitance to the
+substrate but not the junction's forward conduction, which only a well pulled below VSS would
+need. The PNP configuration keeps them as the units' base to collector junctions.
 
 ## Transistor bin with a negative Pclm
 
@@ -176,3 +178,50 @@ locked rows had no reason. The locked rows now carry one, and the stand-in runs 
 broke and left its figure undefined. It uses `gt` and `le`. An AC result is a scalar, which
 cannot be indexed. signoff inlines only the file that a deck includes, so every deck includes
 `druvane_core.spice` as well as `druvane_clamp.spice`.
+
+## Timer capacitor above the generator's limit
+
+The hold's 31 x 31 um timer capacitor is larger than the 30 um side that the kit's
+`cap_mim_m3_1` generator draws. It is drawn as two 22 x 22 um units, the detector's own unit,
+so the timer tracks the detector's capacitance. The timer grows from 1.95 to 1.97 pF, and the
+hold at ss_cold from 2.54 to 2.57 us (schematic, hbm).
+
+## Extracted diodes lost rs_int=0
+
+Magic writes each diode stripe without `rs_int`, so the kit's default came back into the
+extracted core (72 stripes), and the pad capacitance deck's operating point failed at ss_cold:
+gmin and source stepping both failed, and the transient operating point ran for over 5 minutes.
+The same deck converged in 1.4 s once the stripes carried `rs_int=0`. The clamp is therefore
+signed off on Magic's netlist with `rs_int=0` added to every junction diode
+(`layout/junction_rs.py`, through the configuration's `extracted` key), as on the schematic.
+The core's own configuration, whose bench holds the string's nets at fixed voltages, runs on
+Magic's netlist as written.
+
+## Poly resistor bars each add a head
+
+The control block draws its resistors as 87 bars of 16.67 um. The kit's `res_high_po` model puts
+a head resistance of about 0.68 kohm at one end of every device, so the drawn detector, kick and
+timer resistors extract about 4% above their schematic values. The hold at ss_cold lengthened
+from 2.57 to 2.82 us on the extracted core (hbm), well inside the 5 us row.
+
+## Full DRC style dropped the resistor implant
+
+A GDS written after loading Magic's `drc(full)` style lost the resistor implant (86/20), so the
+high-resistance poly extracted as `res_generic_po` and LVS failed. The build script never loads
+that style, and DRC runs in sign-off on the written GDS.
+
+## Diode straps doubled the pad capacitance
+
+The first drawn core gave 394 fF of pad capacitance at ss_cold against 188 fF on the schematic
+(pad_cap, extracted). Each diode's two terminals were strapped on metal that overlapped, and
+the extraction put 151 fF from pad_string to n1 beside d1, 76 fF from pad_up to VDD beside
+d_up and 28 fF from pad_dn to VSS beside d_dn, all straight on the pad. Interdigitated combs,
+with the stripes' fingers collected at one end and the well taps' at the other, halved the
+coupling, but the generator's own local interconnect and metal 1 already give d1 about 33 fF,
+and the pad capacitance stayed at 320 fF. d1 then went from 20 to 12 stripes (perimeter 252 um)
+and d_up from 10 to 5 (105 um), and d_dn's strap was redrawn so that pad_dn crosses no VSS or
+VDD metal. The pad capacitance is 215 fF and the HBM peak 5.21 V at ss_cold on the extracted
+core. On the schematic the two cuts moved the peak by 70 mV and the pad capacitance by 51 fF,
+because d_up feeds the rail and d1's spreading estimate grows to 0.278 ohm. The combs now carry
+up to about 160 mA per um of metal 1 width at the finger roots during the 1.33 A pulse, which
+the datasheet's limitations state.

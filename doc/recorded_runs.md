@@ -13,7 +13,9 @@ and the core's estimated wire loads, with no layout extracted. The figures are t
 `benches/figures.py` as `signoff sim` prints them, and each target prints its tables through
 `runs/table.py`, which fails on a run that printed no figures. Logs and run folders are kept in
 `build/recorded/`. The tables were taken from one `make recorded` on the circuit as committed with
-them.
+them, before the core was drawn: d1 then had 20 stripes and d_up 10, and the core carried
+estimated wire loads. They have not been rerun on the drawn core, whose sign-off figures are in
+the README.
 
 ## Rail load
 
