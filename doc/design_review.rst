@@ -26,8 +26,8 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
        ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 252 um
        and d2 840 um of perimeter. On the extracted core the peak is 5.21 V and the pad
-       capacitance 215 fF at ss_cold. With every estimate doubled the peak was 5.31 V, recorded
-       on the schematic before the core was drawn.
+       capacitance 215 fF at ss_cold. With every estimate doubled the peak is 5.60 V, above the
+       limit (``make estimate-sweep``), which is listed in ``signoff/pending``.
      - hbm and pad_cap rows; ``make estimate-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that

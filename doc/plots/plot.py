@@ -36,7 +36,7 @@ def hbm_plot(runs, out):
     figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4))
 
     early.plot(t * 1e9, v_pad, color="tab:blue", label="pad voltage")
-    early.plot(t_pnp * 1e9, v_pnp, color="tab:blue", linestyle="--", label="with the PNPs")
+    early.plot(t_pnp * 1e9, v_pnp, color="tab:blue", linestyle="--", label="with the PNPs, schematic")
     early.set_xlim(0, 20)
     early.set_xlabel("time (ns)")
     early.set_ylabel("pad voltage (V)", color="tab:blue")
@@ -54,7 +54,7 @@ def hbm_plot(runs, out):
     whole.axhline(5.5, color="grey", linestyle=":", linewidth=1)
     whole.set_title("whole discharge")
 
-    figure.suptitle("2 kV HBM, 1.33 A peak, vdd floating, schematic at tt")
+    figure.suptitle("2 kV HBM, 1.33 A peak, vdd floating, extracted core at tt")
     save(figure, out / "hbm_tt.png")
 
 
@@ -66,7 +66,7 @@ def turn_on_plot(runs, out):
     axis.plot(t * 1e9, v_ngate, label="ngate")
     axis.axhline(3.3, color="grey", linestyle=":", linewidth=1)
     axis.set_xlim(0, 100)
-    label(axis, "time (ns)", "voltage (V)", "0 to 5 V step through 50 ohm, 10 ns rise, schematic at tt")
+    label(axis, "time (ns)", "voltage (V)", "0 to 5 V step through 50 ohm, 10 ns rise, extracted core at tt")
     save(figure, out / "turn_on_tt.png")
 
 

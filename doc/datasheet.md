@@ -50,10 +50,11 @@ each through its own spreading estimate.
 | capacitance on VDD | 2 pF to 5 nF; every PS-mode figure of the results table is taken with 100 pF |
 | time between discharges | at least 10 ms, so the bleed empties the rail |
 
-The clamp needs no least rail load. In the recorded rail-load sweep (`make rail-sweep`) the HBM
-peak stays at or below 5.5 V from 2 pF, the smallest load run, to 10 nF, highest at 5.25 V with
-20 to 30 pF at ss_cold. Above 5 nF the rail rises so slowly behind the turn-on step's 50 ohm that
-the detector does not fire, and the pad sits at 4.4 V under a held 5 V step.
+The clamp needs no least rail load. In the recorded rail-load sweep (`make rail-sweep`, extracted
+core) the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to 10 nF, highest at
+5.41 V with 20 to 30 pF at ss_cold. At 10 nF the rail rises so slowly behind the turn-on step's
+50 ohm that the detector does not fire at tt and ss_cold, and the pad sits at 4.4 V under a held
+5 V step.
 
 ## Results
 
@@ -95,7 +96,9 @@ the control block and the bleed. The detector's first inverter and the hold's ti
 side by side in the same orientation, and the timer's two capacitor units beside the
 detector's own. The GDS is drawn by `make gds` with the kit's device generators and checked by
 `signoff run signoff/druvane_core.toml` (DRC in KLayout and Magic, LVS, and the core's own row
-on its firing current). Density and antenna rules are not run.
+on its firing current). Density and antenna rules are not run. The core's area is 35871 um2,
+about half of it the bleed, and its extracted wiring capacitance 1.8 pF, most of it on the
+supply buses. `make layout-plot` draws the two pictures below from the GDS.
 
 ![The drawn core](plots/layout.png)
 
@@ -161,18 +164,20 @@ and the trigger current at the holding point is printed beside it (hold_trigger_
 ## Limitations
 
 The discharge-path resistances are estimates, stated beside each instance in `druvane_clamp` and
-swept at half and twice their value in the recorded runs (`make estimate-sweep`). With all of them
-doubled the peak was 5.31 V at ss_cold, in a run on the schematic with the earlier, larger d1 and
-d_up. A second discharge within a few ms of the first finds the rail still charged and fires
-late: 20 us after the first it peaked at 5.72 V at ss_cold (`make second-zap`, same schematic).
-The recorded runs of `doc/recorded_runs.md` were made on that schematic and have not been rerun
-on the drawn core.
+swept at half and twice their value in the recorded runs (`make estimate-sweep`, extracted core).
+With all of them doubled the peak is 5.60 V at ss_cold, above the 5.5 V limit, and d_up's
+spreading estimate alone at twice gives 5.37 V. That case gates nothing and is listed in
+`signoff/pending`. A second discharge within a few ms of the first finds the rail still charged
+and fires late: 20 us after the first it peaks at 5.92 V at ss_cold (`make second-zap`), also
+listed.
 
 The diode combs are drawn for low capacitance, not for metal current. During the 1.33 A pulse
 the string's finger roots carry 84 to 157 mA per um of metal 1 width, and d_dn's plate 169 mA
 per um in NS mode. The kit gives only DC current limits, so these figures must be checked
 against the fab's pulsed data before tape-out. The extraction is capacitance only, so the
-discharge path's ohms remain the estimates of `druvane_clamp`. The vertical PNPs under the P+/N-well
-diodes are missing from the kit's diode models, so they are judged in their own configuration,
-whose column the results table gives. The plots are made by `make plots` (`doc/plots/plot.py`)
+discharge path's ohms remain the estimates of `druvane_clamp`.
+
+The vertical PNPs under the P+/N-well diodes are missing from the kit's diode models, so they are
+judged in their own configuration, on the core's schematic, whose column the results table
+gives. The plots are made by `make plots` (`doc/plots/plot.py`)
 from the runs named in their titles.
