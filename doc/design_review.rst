@@ -255,7 +255,7 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        carry 130 to 300 fF and det 136 fF.
      - serious
      - The estimates left the schematic and the extraction carries the wiring (1.8 pF over the
-       core, most of it the supply buses). The peak rose from 5.06 to 5.13 V at ss_cold before
+       core, 1.45 pF of it to the supply nets). The peak rose from 5.06 to 5.13 V at ss_cold before
        the diode cuts, and the hold from 2.57 to 2.84 us, also from the resistor bars' heads.
      - hbm and hold rows on the extracted core
    * - 34

@@ -97,8 +97,8 @@ side by side in the same orientation, and the timer's two capacitor units beside
 detector's own. The GDS is drawn by `make gds` with the kit's device generators and checked by
 `signoff run signoff/druvane_core.toml` (DRC in KLayout and Magic, LVS, and the core's own row
 on its firing current). Density and antenna rules are not run. The core's area is 35871 um2,
-about half of it the bleed, and its extracted wiring capacitance 1.8 pF, most of it on the
-supply buses. `make layout-plot` draws the two pictures below from the GDS.
+about half of it the bleed, and its extracted wiring capacitance 1.8 pF, 1.45 pF of it to the
+supply nets. `make layout-plot` draws the two pictures below from the GDS.
 
 ![The drawn core](plots/layout.png)
 
