@@ -411,9 +411,7 @@ proc trigger_ring {tap west south east north} {
     }
 }
 
-# Returns the ports as name, layer and rectangle in um.
 proc draw_trigger {} {
-    set previous [cellname list self]
     cellname create core_trigger
     load core_trigger
 
@@ -514,20 +512,12 @@ proc draw_trigger {} {
         ngate metal3 [expr {$right - 2.0}] $gate0 $right $gate1 \
         pt metal2 0.0 0.0 $pt_east 1.0 \
         nt metal2 $nt_west 0.0 $right 1.0]
-    set result {}
     foreach {name layer x1 y1 x2 y2} $ports {
         box {*}[format "%.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2]
         label $name c $layer
         port make
-        lappend result $name $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
     }
-
     select clear
-    box 0um 0um 0um 0um
-    if {$previous ne "core_trigger" && [lsearch [cellname list allcells] $previous] >= 0} {
-        load $previous
-    }
-    return $result
 }
 
 # Coordinates are those of the devices' drawn layers. Each generated cell
@@ -859,7 +849,6 @@ proc core_place {cell name x y {orient ""}} {
         select cell $name
         move to {*}[format "%.3fum %.3fum" $x $y]
     }
-    select cell $name
     select clear
 }
 
