@@ -3,6 +3,8 @@ OSDI := $(BUILD)/druvane_scr.osdi
 GDS := $(BUILD)/gds/druvane_core.gds
 NETLIST := $(BUILD)/extracted/druvane_core_sim.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# what a simulation of signoff/druvane.toml reads: the model and the core's netlist
+SIMULATED := $(OSDI) $(NETLIST)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -40,10 +42,10 @@ test: build unit model-test
 		signoff run $$config || exit 1; \
 	done
 
-hbm: $(OSDI)
+hbm: $(SIMULATED)
 	signoff sim signoff/druvane.toml hbm --corner tt
 
-signoff: $(OSDI)
+signoff: $(SIMULATED)
 	signoff run signoff/druvane.toml
 
 include runs/recorded.mk
@@ -52,7 +54,7 @@ include runs/recorded.mk
 results:
 	python3 doc/results.py README.md doc/datasheet.md
 
-plots: $(OSDI)
+plots: $(SIMULATED)
 	signoff sim signoff/druvane.toml hbm --corner tt --out $(BUILD)/plots/hbm
 	signoff sim signoff/druvane_pnp.toml hbm --corner tt --out $(BUILD)/plots/hbm_pnp
 	signoff sim signoff/druvane.toml turn_on --corner tt --out $(BUILD)/plots/turn_on

@@ -16,7 +16,7 @@ SIM_EXIT := || echo "signoff sim exited non-zero, see the log"
 
 recorded: rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
-rail-sweep: $(OSDI)
+rail-sweep: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/recorded.toml hbm turn_on --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
 		--out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
@@ -24,7 +24,7 @@ rail-sweep: $(OSDI)
 	$(TABLE) $(RECORDED)/rail-sweep.log turn_on below_3v3_ns on_time_ns pad_1us_v --count 42
 
 # 9 uH gives the 10 ns rise, which hbm_rise measures
-level-scan: $(OSDI)
+level-scan: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold --at vhbm=$(LEVELS) --at lhbm=1.5u,9u \
 		--out $(RECORDED)/level-scan > $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT)
@@ -35,7 +35,7 @@ level-scan: $(OSDI)
 	$(TABLE) $(RECORDED)/level-scan.log hbm peak_pad_v ipeak_ma scr_ma release_ma tail_peak_v --count 32
 	$(TABLE) $(RECORDED)/level-scan.log hbm_rise ipad_top rise_ns --count 6
 
-estimate-sweep: $(OSDI)
+estimate-sweep: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/recorded.toml hbm_estimates --corner ss_cold \
 		--out $(RECORDED)/estimate-sweep/none > $(RECORDED)/estimate-sweep.log 2>&1 $(SIM_EXIT)
@@ -51,7 +51,7 @@ estimate-sweep: $(OSDI)
 	$(TABLE) $(RECORDED)/estimate-sweep.log hbm_estimates peak_pad_v tail_peak_v scr_ma release_ma source_end_v \
 		--count 29
 
-pnp-units: $(OSDI)
+pnp-units: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	for pair in $(PNP_CONFIGS); do \
 		name=$${pair%%:*}; config=$${pair#*:}; \
@@ -66,7 +66,7 @@ pnp-units: $(OSDI)
 		$(TABLE) $(RECORDED)/pnp-units-$$name.log holding hold_v hold_ma hold_scr_ma --count 3 || exit 1; \
 	done
 
-step-check: $(OSDI)
+step-check: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	rm -f $(RECORDED)/step-check.log
 	for corner in tt ss_cold ff_hot; do \
@@ -81,7 +81,7 @@ step-check: $(OSDI)
 		--out $(RECORDED)/step-check-further > $(RECORDED)/step-check-further.log 2>&1 $(SIM_EXIT)
 	$(TABLE) $(RECORDED)/step-check-further.log hbm peak_pad_v scr_ma tail_peak_v --count 3
 
-second-zap: $(OSDI)
+second-zap: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	rm -f $(RECORDED)/second-zap.log $(RECORDED)/second-zap-close.log
 	for corner in ss_cold tt; do \
@@ -95,7 +95,7 @@ second-zap: $(OSDI)
 	$(TABLE) $(RECORDED)/second-zap-close.log hbm_second_close first_peak_v second_peak_v peak_rise_v \
 		rail_v --count 2
 
-crossings: $(OSDI)
+crossings: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/crossings.toml hbm turn_on holding power_up pad_cap latchup --samples 0 \
 		--out $(RECORDED)/crossings > $(RECORDED)/crossings.log 2>&1 $(SIM_EXIT)
