@@ -8,7 +8,7 @@ SIMULATED := $(OSDI) $(NETLIST)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build gds test unit model-test hbm signoff results plots layout-plot clean
+.PHONY: all build gds test unit model-test hbm model signoff results plots layout-plot clean
 
 all: build
 
@@ -45,6 +45,10 @@ test: build unit model-test
 hbm: $(SIMULATED)
 	signoff sim signoff/druvane.toml hbm --corner tt
 
+# the real-number model, characterised and held to the transistors at tt
+model: $(SIMULATED)
+	signoff sim signoff/druvane.toml model --corner tt
+
 signoff: $(SIMULATED)
 	signoff run signoff/druvane.toml
 
@@ -54,11 +58,14 @@ include runs/recorded.mk
 results:
 	python3 doc/results.py README.md doc/datasheet.md
 
+# the rail-load plot reads the recorded sweep (make rail-sweep)
 plots: $(SIMULATED)
+	test -s $(RECORDED)/rail-sweep.log || { echo "plots: run make rail-sweep first"; exit 1; }
 	signoff sim signoff/druvane.toml hbm --corner tt --out $(BUILD)/plots/hbm
 	signoff sim signoff/druvane_pnp.toml hbm --corner tt --out $(BUILD)/plots/hbm_pnp
 	signoff sim signoff/druvane.toml turn_on --corner tt --out $(BUILD)/plots/turn_on
-	python3 doc/plots/plot.py $(BUILD)/plots doc/plots
+	signoff sim signoff/druvane.toml model --corner tt --out $(BUILD)/plots/model
+	python3 doc/plots/plot.py $(BUILD)/plots $(RECORDED)/rail-sweep.log doc/plots
 
 layout-plot: $(GDS)
 	$(PYTHON_EXE) doc/plots/layout.py $(GDS) druvane_core doc/plots/layout.png 1400 150

@@ -12,7 +12,7 @@ NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
 # reading
 
-def read(path, names):
+def read(path, names, scale="time"):
     try:
         with open(path, encoding="utf-8") as stream:
             text = stream.read()
@@ -27,8 +27,8 @@ def read(path, names):
 
     header_number, header_line = lines[0]
     header = header_line.split()
-    if header[0] != "time":
-        raise WaveformError(f"{path}: line {header_number}: first vector is '{header[0]}', expected 'time'")
+    if header[0] != scale:
+        raise WaveformError(f"{path}: line {header_number}: first vector is '{header[0]}', expected '{scale}'")
     for name in names:
         if name not in header:
             raise WaveformError(f"{path}: no column '{name}' (columns: {' '.join(header)})")
@@ -55,11 +55,10 @@ def read(path, names):
 
     # ngspice writes 9 significant digits unless the deck raises numdgt, and
     # steps finer than that print as repeated times
-    time = values[:, 0]
-    steps = np.diff(time)
+    steps = np.diff(values[:, 0])
     if not (steps > 0).all():
         number = rows[int(np.argmin(steps > 0)) + 1][0]
-        raise WaveformError(f"{path}: line {number}: time does not increase (check numdgt in the deck)")
+        raise WaveformError(f"{path}: line {number}: {scale} does not increase (check numdgt in the deck)")
 
     return tuple(values[:, header.index(name)].copy() for name in names)
 

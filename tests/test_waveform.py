@@ -81,6 +81,20 @@ def test_read_rejects_bad_file(tmp_path, case):
         waveform.read(path, ["time", "v_pad"])
 
 
+def test_read_takes_a_sweep_as_the_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep i_source\n 0.0 0.0\n 1.0 1e-4\n 2.0 1e-2\n")
+    rail, current = waveform.read(path, ["v-sweep", "i_source"], scale="v-sweep")
+    assert list(rail) == [0.0, 1.0, 2.0]
+    assert current[2] == 1e-2
+
+    with pytest.raises(WaveformError, match="expected 'time'"):
+        waveform.read(path, ["i_source"])
+    path.write_text(" v-sweep i_source\n 0.0 0.0\n 2.0 1e-4\n 1.0 1e-2\n")
+    with pytest.raises(WaveformError, match="line 4: v-sweep does not increase"):
+        waveform.read(path, ["i_source"], scale="v-sweep")
+
+
 def test_read_rejects_missing_file(tmp_path):
     with pytest.raises(WaveformError, match="cannot read"):
         waveform.read(tmp_path / "absent.txt", ["time"])
