@@ -116,8 +116,8 @@ module druvane_clamp_model #(
   // and they are piecewise linear, so a few steps settle it.
   task automatic settle(input real dt);
     real low, high, v, next, total, above, slope, rail, up, scr;
-    low = -50.0;
-    high = 50.0;
+    low = -1.0e4;
+    high = 1.0e4;
     v = pad_start;
     repeat (60) begin
       branches(v, dt, total, rail, up, scr);

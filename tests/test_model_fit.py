@@ -9,6 +9,7 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path[:0] = [str(BENCHES), str(BENCHES / "model")]
 
 import fit
+import run
 from waveform import WaveformError
 
 NS = 1e-9
@@ -224,3 +225,30 @@ def test_error_pct_in_both_orders():
 def test_error_pct_needs_a_positive_reference():
     with pytest.raises(WaveformError, match="not positive"):
         fit.error_pct(5.0, 0.0)
+
+
+# decks
+
+
+def test_deck_text_drops_the_netlist_cells_and_keeps_the_rest(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt druvane_core a b\n.ends\n.subckt druvane_hold a b\n.ends\n")
+    header = tmp_path / "header.spice"
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include cells/druvane_core.spice\n.include cells/druvane_clamp.spice\n"
+                    ".param ramp=50n\nx1 a b druvane_clamp\n.end\n")
+    text = run.deck_text(deck, {"ramp": "1e-06"}, header, netlist).splitlines()
+    assert text[0] == "title line"
+    assert text[1:3] == [f".include {header}", f".include {netlist}"]
+    assert not any("druvane_core.spice" in line for line in text)
+    assert f".include {run.ROOT / 'cells' / 'druvane_clamp.spice'}" in text
+    assert text[-2:] == [".param ramp=1e-06", ".end"]
+
+
+def test_deck_text_needs_an_end(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\nr1 a 0 1k\n")
+    with pytest.raises(run.BenchError, match="no .end"):
+        run.deck_text(deck, {}, tmp_path / "header.spice", netlist)

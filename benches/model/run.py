@@ -16,10 +16,10 @@ import fit  # noqa: E402
 import waveform  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
-FOLDER = Path(os.environ["SIGNOFF_DIR"])
-HEADER = Path(os.environ["SIGNOFF_HEADER"])
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 MODEL = ROOT / "models" / "druvane_clamp_model.sv"
+
+# the corner's run folder, header and netlist, from signoff's environment
+FOLDER = HEADER = NETLIST = None
 
 POWERED_RAIL = 1.98
 HOLD_RAILS = (1.98, 3.3)
@@ -33,8 +33,10 @@ HOLDING_START = 8e-6
 HOLDING_SPAN = 2.0
 RAMPS = {"firing": 50e-9, "quiet": 1e-6}
 
+# ngspice's own failures, a failed measure, and the transient fallback of a failed
+# operating point, which leaves the circuit unsettled
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"unable to open|transient op|failed!?$", re.I | re.M)
+                   r"unable to open|transient op|failed!$", re.I | re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
@@ -44,15 +46,15 @@ class BenchError(Exception):
 
 # decks
 
-def netlist_cells():
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", NETLIST.read_text())}
+def netlist_cells(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
 
 
-def deck_text(deck, parameters):
+def deck_text(deck, parameters, header, netlist):
     """The deck with the corner's header and netlist, project includes made absolute and
     its own copies of the netlist's cells left out."""
     lines = deck.read_text().splitlines()
-    held = netlist_cells()
+    held = netlist_cells(netlist)
     body = []
     for line in lines[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -63,16 +65,18 @@ def deck_text(deck, parameters):
             line = f".include {path}"
         body.append(line)
     overrides = [f".param {name}={value}" for name, value in parameters.items()]
-    end = max(number for number, line in enumerate(body) if line.strip().lower() == ".end")
-    return "\n".join([lines[0], f".include {HEADER}", f".include {NETLIST}", *body[:end], *overrides,
-                      *body[end:]]) + "\n"
+    ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError(f"{deck} has no .end")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body[:ends[-1]], *overrides,
+                      *body[ends[-1]:]]) + "\n"
 
 
 def simulate(name, deck, **parameters):
     """Run a deck in its own folder and return the folder and the values it echoed."""
     folder = FOLDER / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(ROOT / deck, parameters))
+    (folder / "run.sp").write_text(deck_text(ROOT / deck, parameters, HEADER, NETLIST))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
@@ -230,6 +234,9 @@ def transistor_states(folder):
 
 
 def main():
+    global FOLDER, HEADER, NETLIST
+    FOLDER, HEADER, NETLIST = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
     parameters = detector()
     parameters |= driver()
     parameters |= hold(parameters["TAU_DET"])
@@ -278,6 +285,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError) as error:
+    except (BenchError, WaveformError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
