@@ -5,7 +5,8 @@ The plan was reviewed before design work began (findings 1 to 9), and a second r
 added four more (10 to 13). The first circuit was then reviewed as built, with its benches rerun
 (14 to 21), and the revised plan was reviewed once more (22 to 26) and run with stand-ins (27 to
 30). The drawn core was reviewed with its extraction (31 to 37), and the figures of rows 1, 27 and
-31 to 37 come from the extracted core where they say so. Each finding is held to a test or a recorded run. Figures quoted here come from the
+31 to 37 come from the extracted core where they say so. The real-number model was reviewed with
+its bench (38 to 40). Each finding is held to a test or a recorded run. Figures quoted here come from the
 schematic with the SCR model and the estimates of ``druvane_clamp``, at the corner named, from
 the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
 ``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
@@ -109,9 +110,12 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - The real-number model's trigger-state and false-trigger outputs are neither defined nor
        checked.
      - serious
-     - The model is not built yet. The rule (100 uA trigger and 1 mA SCR limits at a powered VDD,
-       compared with the transistors on a firing and a quiet ramp) is in its pending row.
-     - listed in ``signoff/pending``
+     - The model asserts trigger while the fired rail gives at least 100 uA of trigger current, and
+       false_trigger with VDD powered while trigger is asserted or the SCR path carries more than
+       1 mA. The model bench drives the model and the transistors with a firing ramp (0 to
+       1.98 V in 50 ns) and a quiet one (1 us) and counts the ramps on which either output
+       disagrees.
+     - row model_states, both configurations
    * - 14
      - The gated benches omit the vertical PNPs of the P+/N-well diodes: with them the first
        circuit released at 32.7 mA at the pad and left the pad near 9 V at ss_cold.
@@ -285,3 +289,28 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - minor
      - Two 22 x 22 um units, the detector's own unit, 1.97 pF in place of 1.95 pF.
      - hold rows
+   * - 38
+     - The model's turn-on, fitted on pulses with a 10 ns rise, puts the hbm peak 7% below the
+       transistors on the drawn core, and fitted on every sample of the turn-on window, 13.4% above
+       them with the PNPs.
+     - serious
+     - Q_ON is taken from pulses with a 1 ns rise, on the rising share of the clamp current
+       alone. The peak then agrees within 2% at every corner.
+     - row model_agreement, both configurations
+   * - 39
+     - A model that the chip team runs in place of the transistors can pass a power-up that the
+       transistors fail, if its own hbm peak or its trigger state drifts from theirs.
+     - serious
+     - Every parameter is taken again at each corner in CI, the model's own hbm peak is held to
+       the 5.5 V limit, and its states are compared on two ramps.
+     - rows model_peak_pad and model_states
+   * - 40
+     - A slip in a block that the model characterises must move the model, not only the
+       transistors.
+     - serious
+     - A planted patch drops a zero of the trigger sink's width. The model's Q_ON rises from
+       about 20 pC to 60 to 83 pC and its hbm peak to 6.6 to 7.1 V, within 4% of the
+       transistors, and the model's peak row fails at every corner.
+     - ``tests/faults/sink_width_typo.patch`` in ``signoff/druvane_pnp.toml``, row
+       model_peak_pad
+

@@ -34,6 +34,8 @@ LABELS = {
     "clamp_function_tt": "SCR latched under HBM, tt",
     "clamp_function": "SCR latched under HBM",
     "model_agreement": "real-number model against transistors",
+    "model_peak_pad": "peak pad voltage, 2 kV HBM, model",
+    "model_states": "ramps where the model's trigger state or flag disagrees",
     "peak_pad_fast_edge": "peak pad voltage, 1 ns rise (stretch)",
     "turn_on_fast": "turn-on within 8 ns (stretch)",
     "latchup": "SCR current after a latch-up kick",
@@ -57,6 +59,38 @@ DISCHARGE = (
     ("holding", "hold_ma", "mA"),
     ("holding", "hold_scr_ma", "mA"),
     ("holding", "hold_trigger_ua", "uA"),
+)
+
+# the real-number model's parameters and figures: SV parameter (or none), figure,
+# unit, meaning and what it is taken from
+MODEL = (
+    ("TAU_DET", "tau_det_ns", "ns", "detector time constant", "schematic, detector, loaded by the driver"),
+    ("V_LAG", "v_lag_v", "V", "lag of det behind the rail that fires the driver", "schematic, driver, det swept at 1.98 V"),
+    ("K_TRIG", "k_trig_ma_v2", "mA/V2", "source current k (rail - VT_TRIG)^2 once fired", "schematic, driver and trigger, rail swept"),
+    ("VT_TRIG", "vt_trig_v", "V", "threshold of that square law", "schematic, driver and trigger, rail swept"),
+    ("V_TRIG_ON", "v_trig_on_v", "V", "rail at which the fired source reaches 100 uA", "schematic, driver and trigger, rail swept"),
+    ("T_KICK", "t_kick_ns", "ns", "kick that charges the hold's timer to the rail", "schematic, hold, 1.98 V rail edge"),
+    ("TAU_HOLD", "tau_hold_us", "us", "timer decay", "schematic, hold, 1.98 V and 3.3 V rail edges"),
+    ("V_RELEASE", "v_release_v", "V", "timer level at which the hold lets det go", "schematic, hold, 1.98 V and 3.3 V rail edges"),
+    ("R_BLEED", "r_bleed_mohm", "Mohm", "rail bleed", "schematic, bleed at 1.98 V"),
+    ("VT_UP", "vt_up_v", "V", "d_up knee, pad to rail", "extracted, clamp, rail at 0 V, 0.2 to 1.33 A"),
+    ("R_UP", "r_up_ohm", "ohm", "d_up slope", "extracted, clamp, rail at 0 V, 0.2 to 1.33 A"),
+    ("F_RAIL", "f_rail", "", "share of d_up's current that reaches the rail", "extracted, clamp, rail at 0 V, 0.2 to 1.33 A"),
+    ("VT_DN", "vt_dn_v", "V", "d_dn knee, vss to pad", "extracted, clamp, -0.2 to -1.33 A"),
+    ("R_DN", "r_dn_ohm", "ohm", "d_dn slope", "extracted, clamp, -0.2 to -1.33 A"),
+    ("V_ON", "v_on_v", "V", "latched I-V intercept, trigger on", "extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns"),
+    ("R_ON", "r_on_ohm", "ohm", "latched I-V slope, trigger on", "extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns"),
+    ("Q_ON", "q_on_pc", "pC", "trigger charge at which the SCR takes the whole current", "extracted, clamp, the same pulses' first 20 ns"),
+    ("V_HOLD", "v_hold_v", "V", "holding voltage, trigger off", "extracted, clamp, holding bench"),
+    ("I_HOLD", "i_hold_ma", "mA", "holding current, trigger off", "extracted, clamp, holding bench"),
+    ("R_HOLD", "r_hold_ohm", "ohm", "I-V slope from the holding point to twice its current", "extracted, clamp, holding bench"),
+    ("C_PAD", "c_pad_ff", "fF", "pad capacitance at 0.9 V, 1 GHz", "extracted, clamp, vdd powered"),
+    ("C_VDD", "c_vdd_pf", "pF", "the macro's own rail capacitance", "extracted, clamp, 1 MHz"),
+    ("", "model_peak_pad_v", "V", "model's hbm peak", "model in Icarus"),
+    ("", "transistor_peak_pad_v", "V", "transistors' hbm peak", "extracted, hbm deck, same corner"),
+    ("", "hbm_error_pct", "%", "difference against the transistors", "model, model_agreement row"),
+    ("", "firing_trigger_model_us", "us", "model's trigger state on the 50 ns ramp", "model in Icarus"),
+    ("", "firing_trigger_transistors_us", "us", "transistors' trigger state on the 50 ns ramp", "extracted, ramp deck, same corner"),
 )
 
 # sign-off's name for the netlist a value came from, as the tables print it
@@ -130,8 +164,8 @@ def read_values(folder):
     return values
 
 
-def read_figures(folder, bench, corner):
-    runs = sorted((folder / "spec" / bench).glob(f"{corner}*/post.log"))
+def read_figures(folder, bench, corner, log="post.log"):
+    runs = sorted((folder / "spec" / bench).glob(f"{corner}*/{log}"))
     if len(runs) != 1:
         raise ResultsError(f"{folder}/spec/{bench}: expected one run at {corner}, found {len(runs)}")
     figures = {}
@@ -184,6 +218,8 @@ def row_table(rows, main, pnp, layout):
         cells.append(number(worst(row, pnp_entries)) if pnp_entries else "")
         if not netlists:
             status = "not measured (signoff/pending)"
+        elif row["figure"].startswith("model."):
+            status = "model"
         else:
             status = ", ".join(sorted(netlists))
         label = LABELS.get(name, name.replace("_", " "))
@@ -214,6 +250,21 @@ def discharge_table(main_folder, pnp_folder):
     return lines
 
 
+def model_table(main_folder):
+    lines = ["| parameter | unit | meaning | taken from | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
+    logs = {corner: read_figures(main_folder, "model", corner, "command.log") for corner in CORNERS}
+    for parameter, name, unit, meaning, source in MODEL:
+        cells = []
+        for corner in CORNERS:
+            if name not in logs[corner]:
+                raise ResultsError(f"{main_folder}/spec/model at {corner}: no figure {name}")
+            cells.append(number(logs[corner][name]))
+        label = parameter or name
+        lines.append(f"| {label} | {unit} | {meaning} | {source} | " + " | ".join(cells) + " |")
+    return lines
+
+
 # documents
 
 def replace_block(text, name, lines, path):
@@ -239,6 +290,7 @@ def main(argv=None):
             "results": lambda: row_table(rows, read_values(main_folder), read_values(pnp_folder),
                                          read_layout(arguments.build / CORE)),
             "discharge": lambda: discharge_table(main_folder, pnp_folder),
+            "model": lambda: model_table(main_folder),
         }
         tables = {}
         texts = {}

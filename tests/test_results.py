@@ -69,6 +69,7 @@ def test_rows_take_the_worst_at_each_corner(tmp_path, build):
     assert table_line(path, "holding voltage at 105 C")[2:6] == ["2.7", "2.6", "2.8", "2.5"]
     assert table_line(path, "trigger current, 0.5 V supply step")[2:5] == ["", "9", "12"]
     assert table_line(path, "real-number model against transistors")[-1] == "not measured (signoff/pending)"
+    assert table_line(path, "peak pad voltage, 2 kV HBM, model")[-1] == "not measured (signoff/pending)"
     assert table_line(path, "core area, drawn")[1:5] == ["no limit", "35871 um2", "35871 um2", "35871 um2"]
     assert table_line(path, "core wiring capacitance")[-1] == "extracted"
     text = path.read_text()
@@ -150,3 +151,44 @@ def test_unknown_netlist_fails(tmp_path, build, capsys):
 
     assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
     assert "unknown netlist" in capsys.readouterr().err
+
+
+def write_model_logs(build, skip=None):
+    for index, corner in enumerate(results.CORNERS):
+        folder = build / "druvane" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {(index + 1) * (position + 1)}" for position, (_, name, *_) in enumerate(results.MODEL)
+                 if name != skip]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_reads_each_corner(tmp_path, build):
+    write_model_logs(build)
+    begin, end = results.BEGIN.format(name="model"), results.END.format(name="model")
+    path = document(tmp_path, f"{begin}\n{end}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 0
+    q_on = table_line(path, "Q_ON")
+    position = [name for _, name, *_ in results.MODEL].index("q_on_pc") + 1
+    assert q_on[1] == "pC"
+    assert q_on[4:7] == [str(position), str(2 * position), str(3 * position)]
+    assert table_line(path, "hbm_error_pct")[1] == "%"
+
+
+def test_model_table_fails_on_a_missing_parameter(tmp_path, build, capsys):
+    write_model_logs(build, skip="r_on_ohm")
+    begin, end = results.BEGIN.format(name="model"), results.END.format(name="model")
+    path = document(tmp_path, f"{begin}\n{end}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 1
+    assert "no figure r_on_ohm" in capsys.readouterr().err
+
+
+def test_model_rows_read_as_model(tmp_path, build):
+    values = build / "druvane" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "model_agreement,tt,1.3,%,schematic\n")
+    path = document(tmp_path, f"{BEGIN}\n{END}\n")
+
+    assert results.main(["--build", str(build), "--config", str(CONFIG), str(path)]) == 0
+    assert table_line(path, "real-number model against transistors")[2] == "1.3"
+    assert table_line(path, "real-number model against transistors")[-1] == "model"

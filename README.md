@@ -34,7 +34,8 @@ The main columns come from the drawn core: Magic's extraction of the layout that
 the worst corner of `signoff run signoff/druvane_pnp.toml`, the same benches on the core's
 schematic, without wiring capacitance, with the vertical PNP under each P+/N-well diode split in.
 The hold's idle current is taken from the schematic blocks, because its bench measures the hold
-alone. The false-trigger rows give the worst of 40 fixed-seed mismatch samples with VDD at
+alone. The rows marked model come from the real-number model below, characterised at the same
+corner by `signoff run`. The false-trigger rows give the worst of 40 fixed-seed mismatch samples with VDD at
 1.98 V, and the holding row is taken at 105 C. The core's area and wiring capacitance come from
 `signoff run signoff/druvane_core.toml`. The table is written by `make results` from the
 sign-off's values.
@@ -55,13 +56,15 @@ sign-off's values.
 | quiescent current, 27 C | at most 200 nA | 107 |  |  | 107 | extracted |
 | SCR latched under HBM, tt | at least 100 mA | 1094 |  |  | 1013 | extracted |
 | SCR latched under HBM | at least 100 mA | 1094 | 1041 | 1134 | 935 | extracted |
-| real-number model against transistors | at most 15 % |  |  |  |  | not measured (signoff/pending) |
+| real-number model against transistors | at most 15 % | 1.32 | 0.684 | 1.93 | 1.66 | model |
 | peak pad voltage, 1 ns rise (stretch) | at most 6 V | 5.68 | 5.74 | 5.54 | 5.62 | extracted |
 | turn-on within 8 ns (stretch) | at most 8 ns | 0 | 0 | 0 | 0 | extracted |
 | SCR current after a latch-up kick | at most 1 mA |  | 1.57e-06 | 1.57e-06 | 1.57e-06 | extracted |
 | hold time, fast corner | at least 1 us |  |  | 2.37 | 2.2 | extracted |
 | hold time, slow corner | at most 5 us |  | 2.84 |  | 2.45 | extracted |
 | idle current of the hold at 1.98 V | at most 20 nA | 0.0111 | 0.00594 | 0.764 | 0.764 | schematic |
+| ramps where the model's trigger state or flag disagrees | at most 0 ramps | 0 | 0 | 0 | 0 | model |
+| peak pad voltage, 2 kV HBM, model | at most 5.5 V | 5.16 | 5.24 | 5 | 5.17 | model |
 | core area, drawn | no limit | 35871 um2 | 35871 um2 | 35871 um2 |  | drawn layout |
 | core wiring capacitance | no limit | 1811 fF | 1811 fF | 1811 fF |  | extracted |
 <!-- results: end -->
@@ -70,6 +73,18 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 (`doc/datasheet.md`) gives the rest. The recorded runs outside CI (rail load, HBM level, time
 step, estimates, PNPs as whole devices, a second discharge and the crossings of the ranges) are
 make targets of `runs/recorded.mk`, with their results in `doc/recorded_runs.md`.
+
+## Real-number model
+
+`models/druvane_clamp_model.sv` is a real-number SystemVerilog model of the macro for the chip's
+power-up and I/O simulations. It maps the pad current to the pad voltage through the clamp's
+states (off, triggered, latched, released), charges a floating rail through d_up, and reports
+the trigger state and a false-trigger flag. Every parameter is taken at each corner from
+simulations of the blocks and of the clamp by the model bench, which then holds the model's HBM
+peak and its states on a firing and a quiet supply ramp to the transistors. The datasheet gives
+its ports, equations and parameters per corner. It runs in Icarus Verilog:
+
+    make model
 
 ## Pins
 
@@ -93,7 +108,7 @@ core, the clamp with the PNPs on the schematic, and the core alone with its DRC,
     make test
 
 `make test` needs `signoff`, the project's sign-off command, installed on the machine. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. ngspice, OpenVAF, Magic and the SKY130
-kit under `$PDK_ROOT` are needed too. `make layout-plot` draws the core's PNGs with KLayout's
+line is the verdict, and only SIGNOFF PASS is signed off. ngspice, OpenVAF, Magic, Icarus Verilog
+(`iverilog` and `vvp`) and the SKY130 kit under `$PDK_ROOT` are needed too. `make layout-plot` draws the core's PNGs with KLayout's
 Python module in `$PYTHON_EXE`. `.ci/run` installs the rest and runs `make test`. After a
 sign-off run, `make results` rewrites the tables of this file and of the datasheet.

@@ -9,12 +9,29 @@ out of its N-well. A hold keeps the detector's output low for 2.4 to 2.8 us afte
 charges it through the pad-to-VDD diode, while a 20 Mohm bleed empties the rail between
 discharges. NS mode is clamped by the N+/P-well diode from VSS to the pad.
 
+```
+           +------------------ d_up (P+/N-well) ------------------ vdd
+           |                                                        |
+  pad -----+---- d1 ---- n1 ---- d2 ---- anode                r_det (res_high_po)
+           |                              |                        |
+           +--- d_dn (N+/P-well) -- vss   |  SCR model      det ---+--- c_det (cap_mim_m3_1) --- vss
+                                          |  a  nt  pt  k          |        ^
+                                          +--+   |   |   +-- vss   |        | hold: det low for about
+                                                 |   |             |        | 2.5 us after ngate rises
+                                                 |   |        inv1 -> inv2 -> inv3
+                                                 |   |               pgate    ngate
+                             m_sink (nfet) ------+   +------ m_source (pfet) from vdd, gate pgate
+                             gate ngate              +------ m_tie (nfet) to vss, gate pgate
+```
+
 The main figures come from the drawn core: Magic's extraction of `layout/druvane_core.tcl`,
 with the SCR compact model and the estimated discharge-path resistances of `druvane_clamp`. The
 column with the PNPs comes from the core's schematic, without wiring capacitance, with the
-vertical PNP under each P+/N-well diode split in. The tables are written by `make results` from
-the values of `signoff run` on `signoff/druvane.toml`, `signoff/druvane_pnp.toml` and
-`signoff/druvane_core.toml`.
+vertical PNP under each P+/N-well diode split in. Rows marked model come from the real-number
+model (`models/druvane_clamp_model.sv`), whose parameters are taken from the schematic blocks and
+from the clamp on the drawn core at the same corner. The tables are written by `make results`
+from the values of `signoff run` on `signoff/druvane.toml` (tt, ss_cold and ff_hot),
+`signoff/druvane_pnp.toml` (with the PNPs) and `signoff/druvane_core.toml` (area and wiring).
 
 ## Pins
 
@@ -47,14 +64,15 @@ each through its own spreading estimate.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 105 C |
-| capacitance on VDD | 2 pF to 5 nF; every PS-mode figure of the results table is taken with 100 pF |
+| capacitance on VDD | at least 100 pF and at most 5 nF |
 | time between discharges | at least 10 ms, so the bleed empties the rail |
 
-The clamp needs no least rail load. In the recorded rail-load sweep (`make rail-sweep`, extracted
-core) the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to 10 nF, highest at
-5.41 V with 20 to 30 pF at ss_cold. At 10 nF the rail rises so slowly behind the turn-on step's
-50 ohm that the detector does not fire at tt and ss_cold, and the pad sits at 4.4 V under a held
-5 V step.
+Every PS-mode row is signed off with 100 pF on VDD, the least rail load that the chip must
+provide. The recorded rail-load sweep (`make rail-sweep`, extracted core, plot under Discharge)
+shows margin below it: the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to
+10 nF, highest at 5.41 V with 20 to 30 pF at ss_cold. Above 5 nF the rail rises so slowly behind
+the turn-on step's 50 ohm that the detector does not fire at tt and ss_cold, and at 10 nF the pad
+sits at 4.4 V under a held 5 V step.
 
 ## Results
 
@@ -74,35 +92,18 @@ core) the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to 
 | quiescent current, 27 C | at most 200 nA | 107 |  |  | 107 | extracted |
 | SCR latched under HBM, tt | at least 100 mA | 1094 |  |  | 1013 | extracted |
 | SCR latched under HBM | at least 100 mA | 1094 | 1041 | 1134 | 935 | extracted |
-| real-number model against transistors | at most 15 % |  |  |  |  | not measured (signoff/pending) |
+| real-number model against transistors | at most 15 % | 1.32 | 0.684 | 1.93 | 1.66 | model |
 | peak pad voltage, 1 ns rise (stretch) | at most 6 V | 5.68 | 5.74 | 5.54 | 5.62 | extracted |
 | turn-on within 8 ns (stretch) | at most 8 ns | 0 | 0 | 0 | 0 | extracted |
 | SCR current after a latch-up kick | at most 1 mA |  | 1.57e-06 | 1.57e-06 | 1.57e-06 | extracted |
 | hold time, fast corner | at least 1 us |  |  | 2.37 | 2.2 | extracted |
 | hold time, slow corner | at most 5 us |  | 2.84 |  | 2.45 | extracted |
 | idle current of the hold at 1.98 V | at most 20 nA | 0.0111 | 0.00594 | 0.764 | 0.764 | schematic |
+| ramps where the model's trigger state or flag disagrees | at most 0 ramps | 0 | 0 | 0 | 0 | model |
+| peak pad voltage, 2 kV HBM, model | at most 5.5 V | 5.16 | 5.24 | 5 | 5.17 | model |
 | core area, drawn | no limit | 35871 um2 | 35871 um2 | 35871 um2 |  | drawn layout |
 | core wiring capacitance | no limit | 1811 fF | 1811 fF | 1811 fF |  | extracted |
 <!-- results: end -->
-
-## Layout
-
-From west to east the core holds the diodes (d1 and d2 in their own N-wells, d_up and d_dn
-beside them, each well in a P+ ring on VSS), the trigger devices (source, tie and sink, each in
-its own ring, with an N-well ring on VDD between the PMOS and the NMOS), the detector, hold and
-driver, and the bleed as one serpentine of 470 poly bars. The trigger row lies along the SCR
-edge, so pt and nt leave straight north. VDD and VSS run east-west on met5 above the trigger row,
-the control block and the bleed. The detector's first inverter and the hold's timer devices sit
-side by side in the same orientation, and the timer's two capacitor units beside the
-detector's own. The GDS is drawn by `make gds` with the kit's device generators and checked by
-`signoff run signoff/druvane_core.toml` (DRC in KLayout and Magic, LVS, and the core's own row
-on its firing current). Density and antenna rules are not run. The core's area is 35871 um2,
-about half of it the bleed, and its extracted wiring capacitance 1.8 pF, 1.45 pF of it to the
-supply nets. `make layout-plot` draws the two pictures below from the GDS.
-
-![The drawn core](plots/layout.png)
-
-![Diodes, trigger devices and control block](plots/layout_active.png)
 
 ## Normal operation
 
@@ -161,6 +162,136 @@ and the trigger current at the holding point is printed beside it (hold_trigger_
 
 ![Turn-on step at tt](plots/turn_on_tt.png)
 
+![HBM peak against the rail load](plots/rail_sweep.png)
+
+## Real-number model
+
+`models/druvane_clamp_model.sv` models the macro in real numbers for the chip's power-up and I/O
+simulations. It maps the current into the pad to the pad voltage through the clamp's states,
+fires on a fast rail edge, holds, latches and lets go as the transistors do, charges a floating
+rail through d_up, and reports the trigger state and a false-trigger flag. It compiles with
+Icarus Verilog (`iverilog -g2012`) without warnings. `make model` runs its bench at tt, which
+leaves the corner's parameters as one `` `define DRUVANE_PARAMETERS `` line in
+`druvane_clamp_parameters.svh` in its run folder, ready to pass to the module's parameter list.
+
+| port | direction | type | unit | description |
+|---|---|---|---|---|
+| rst_n | input | logic | | asynchronous reset, low active: clamp off, det at the rail, hold released, a floating rail at 0 V |
+| pad_i | input | real | A | Norton current that the pad's network drives into the pad |
+| pad_g | input | real | S | Norton conductance of that network, 0 for a current source |
+| pad_v | output | real | V | pad voltage |
+| vdd_powered | input | logic | | asserted while a supply holds VDD |
+| vdd_in | input | real | V | the supply's voltage while vdd_powered is asserted |
+| vdd_v | output | real | V | rail voltage: vdd_in when powered, otherwise the model's own rail on C_RAIL and C_VDD |
+| vdd_i | output | real | A | current that the macro draws from VDD, negative while d_up feeds the rail |
+| scr_i | output | real | A | current of the SCR path (string and SCR) |
+| state | output | logic [1:0] | | 0 off, 1 triggered, 2 latched, 3 released |
+| trigger | output | logic | | trigger state: the driver has fired and the rail gives at least 100 uA of trigger current |
+| false_trigger | output | logic | | asserted with VDD powered while trigger is asserted or scr_i exceeds 1 mA |
+
+Two parameters belong to the user. C_RAIL is the rail load on VDD while it floats (100 pF, the
+least rail load of the operating conditions), and T_STEP is the longest step that the model takes
+while its inputs are quiet (1 ns). The model steps at every change of an input, so the pad's
+network sets the resolution; the hbm bench steps 5 ps over the first 50 ns.
+
+The detector's output det follows the rail with the time constant TAU_DET, and the driver fires
+while det lags the rail by more than V_LAG. A firing starts the hold's kick, which charges the
+timer to the rail for T_KICK; the timer then decays with TAU_HOLD, and det is held at VSS while
+the timer stays above V_RELEASE. While fired, the source drives K_TRIG (vdd - VT_TRIG)^2 into
+the P-well, which drains a floating rail, and trigger is asserted once the rail reaches
+V_TRIG_ON. d_up conducts (v_pad - vdd - VT_UP) / R_UP above its knee, of which F_RAIL charges
+the rail, and d_dn conducts (-v_pad - VT_DN) / R_DN. The latched clamp follows the larger of
+(v - V_ON) / R_ON and I_HOLD + (v - V_HOLD) / R_HOLD, so it meets the holding point below the
+on-line's knee. The pad node carries C_PAD and is settled at each step, backward Euler.
+
+| state | clamp current | leaves |
+|---|---|---|
+| off | d_up and d_dn only | to triggered when the driver fires |
+| triggered | the SCR path takes the share Q / Q_ON of what reaches the clamp, at most its latched I-V, where Q is the trigger charge delivered since firing | to latched when Q reaches Q_ON; to off if the trigger lets go first |
+| latched | latched I-V | to released when the trigger lets go |
+| released | latched I-V, trigger off | to off when scr_i falls below I_HOLD; to latched on a new firing |
+
+The turn-on is charge-controlled: the SCR takes over the discharge once the trigger has
+delivered enough charge, which it does faster from a higher rail. Q_ON is fitted over 100 ns
+pulses with a 1 ns rise at five levels from 0.5 to 1.7 A, on the part of each pulse where the
+SCR path's share of the clamp current first rises from 0.1 to 0.9. Fitted level by level it
+runs from 15 pC at the lowest level to 25 pC at the highest (drawn core, tt). Pulses with a
+10 ns rise let the rail and the trigger settle before the SCR takes over, and gave 13.9 pC
+against 20.7 pC; in one Icarus run with that Q_ON and the tt bench's other parameters, the
+model's hbm peak was 4.73 V against the transistors' 5.10 V.
+
+The model bench (`benches/model/run.py`, bench model) takes every parameter at each corner from
+its own runs. The detector, driver, trigger devices, hold and bleed are simulated as their
+schematic blocks, with the rail at 1.98 V unless the table says otherwise. The rest is taken from
+`druvane_clamp` on the drawn core: the diodes from a DC sweep with the rail held at 0 V, the
+latched I-V and Q_ON from the pulses, the holding point from the holding bench, and the
+capacitances from an AC run. The bench then runs the model in Icarus on the 2 kV HBM network and
+the transistor hbm deck at the same corner, and prints hbm_error_pct for the row
+model_agreement. It drives both with a firing supply ramp (0 to 1.98 V in 50 ns) and a quiet one
+(1 us), with the pad following the supply through 50 ohm, and counts the ramps on which the
+trigger state or the flag is asserted in one and not the other (row model_states). A reset bench
+fails on any unknown output after reset, and so does the ramp bench at every step.
+
+<!-- model: generated by make results (doc/results.py) from the sign-off's values; edit the generator, not this table -->
+| parameter | unit | meaning | taken from | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| TAU_DET | ns | detector time constant | schematic, detector, loaded by the driver | 173 | 202 | 146 |
+| V_LAG | V | lag of det behind the rail that fires the driver | schematic, driver, det swept at 1.98 V | 0.977 | 1.04 | 0.879 |
+| K_TRIG | mA/V2 | source current k (rail - VT_TRIG)^2 once fired | schematic, driver and trigger, rail swept | 5.66 | 6.95 | 4.72 |
+| VT_TRIG | V | threshold of that square law | schematic, driver and trigger, rail swept | 0.702 | 0.897 | 0.5 |
+| V_TRIG_ON | V | rail at which the fired source reaches 100 uA | schematic, driver and trigger, rail swept | 1 | 1.16 | 0.829 |
+| T_KICK | ns | kick that charges the hold's timer to the rail | schematic, hold, 1.98 V rail edge | 178 | 220 | 151 |
+| TAU_HOLD | us | timer decay | schematic, hold, 1.98 V and 3.3 V rail edges | 1.7 | 2.1 | 1.34 |
+| V_RELEASE | V | timer level at which the hold lets det go | schematic, hold, 1.98 V and 3.3 V rail edges | 0.793 | 0.922 | 0.65 |
+| R_BLEED | Mohm | rail bleed | schematic, bleed at 1.98 V | 19.9 | 21.3 | 18.4 |
+| VT_UP | V | d_up knee, pad to rail | extracted, clamp, rail at 0 V, 0.2 to 1.33 A | 1.02 | 1.14 | 0.864 |
+| R_UP | ohm | d_up slope | extracted, clamp, rail at 0 V, 0.2 to 1.33 A | 0.77 | 0.758 | 0.784 |
+| F_RAIL |  | share of d_up's current that reaches the rail | extracted, clamp, rail at 0 V, 0.2 to 1.33 A | 1 | 1 | 1 |
+| VT_DN | V | d_dn knee, vss to pad | extracted, clamp, -0.2 to -1.33 A | 0.978 | 1.02 | 0.886 |
+| R_DN | ohm | d_dn slope | extracted, clamp, -0.2 to -1.33 A | 1.5 | 1.49 | 1.51 |
+| V_ON | V | latched I-V intercept, trigger on | extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns | 3.25 | 3.44 | 2.99 |
+| R_ON | ohm | latched I-V slope, trigger on | extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns | 0.935 | 0.894 | 0.981 |
+| Q_ON | pC | trigger charge at which the SCR takes the whole current | extracted, clamp, the same pulses' first 20 ns | 20.7 | 20.4 | 20.6 |
+| V_HOLD | V | holding voltage, trigger off | extracted, clamp, holding bench | 3.16 | 3.49 | 2.73 |
+| I_HOLD | mA | holding current, trigger off | extracted, clamp, holding bench | 132 | 180 | 88.8 |
+| R_HOLD | ohm | I-V slope from the holding point to twice its current | extracted, clamp, holding bench | 1.93 | 1.4 | 2.89 |
+| C_PAD | fF | pad capacitance at 0.9 V, 1 GHz | extracted, clamp, vdd powered | 206 | 215 | 199 |
+| C_VDD | pF | the macro's own rail capacitance | extracted, clamp, 1 MHz | 2.1 | 2.19 | 2.03 |
+| model_peak_pad_v | V | model's hbm peak | model in Icarus | 5.16 | 5.24 | 5 |
+| transistor_peak_pad_v | V | transistors' hbm peak | extracted, hbm deck, same corner | 5.1 | 5.21 | 4.91 |
+| hbm_error_pct | % | difference against the transistors | model, model_agreement row | 1.32 | 0.684 | 1.93 |
+| firing_trigger_model_us | us | model's trigger state on the 50 ns ramp | model in Icarus | 1.85 | 1.95 | 1.76 |
+| firing_trigger_transistors_us | us | transistors' trigger state on the 50 ns ramp | extracted, ramp deck, same corner | 2.14 | 2.23 | 2.08 |
+<!-- model: end -->
+
+The model holds no mismatch and no leakage but the bleed's. Its latched I-V is two straight
+lines, so it carries no current below V_HOLD - I_HOLD R_HOLD (about 2.9 V at tt), where the
+transistors' string and held sink still conduct; late in an HBM discharge its pad therefore
+stays up to 0.8 V above the transistors' (HBM plot above), which the peak does not see. On the
+firing ramp its trigger state ends 0.27 to 0.32 us before the transistors' (the firing_trigger
+figures above).
+
+![TLP I-V of the latched clamp at tt](plots/tlp_tt.png)
+
+## Layout
+
+From west to east the core holds the diodes (d1 and d2 in their own N-wells, d_up and d_dn
+beside them, each well in a P+ ring on VSS), the trigger devices (source, tie and sink, each in
+its own ring, with an N-well ring on VDD between the PMOS and the NMOS), the detector, hold and
+driver, and the bleed as one serpentine of 470 poly bars. The trigger row lies along the SCR
+edge, so pt and nt leave straight north. VDD and VSS run east-west on met5 above the trigger row,
+the control block and the bleed. The detector's first inverter and the hold's timer devices sit
+side by side in the same orientation, and the timer's two capacitor units beside the
+detector's own. The GDS is drawn by `make gds` with the kit's device generators and checked by
+`signoff run signoff/druvane_core.toml` (DRC in KLayout and Magic, LVS, and the core's own row
+on its firing current). Density and antenna rules are not run. The core's area is 35871 um2,
+about half of it the bleed, and its extracted wiring capacitance 1.8 pF, 1.45 pF of it to the
+supply nets. `make layout-plot` draws the two pictures below from the GDS.
+
+![The drawn core](plots/layout.png)
+
+![Diodes, trigger devices and control block](plots/layout_active.png)
+
 ## Limitations
 
 The discharge-path resistances are estimates, stated beside each instance in `druvane_clamp` and
@@ -170,6 +301,14 @@ spreading estimate alone at twice gives 5.37 V. That case gates nothing and is l
 `signoff/pending`. A second discharge within a few ms of the first finds the rail still charged
 and fires late: 20 us after the first it peaks at 5.92 V at ss_cold (`make second-zap`), also
 listed.
+
+The SCR compact model's own test (`make model-test`) runs it at the overview paper's geometry
+and at the clamp's. Five of its checks miss and are listed in `signoff/pending`: at the paper's
+geometry the holding voltage is 1.32 V at 27 C against 1.35 to 1.65 V and rises with
+temperature, and 1.33 A in 2 ns latches it by avalanche, above the 5 V that the check allows; at
+the clamp's geometry the untriggered ramp latches at 7.2 to 8.7 V against 10 V or more, the
+operating point of an SCR held at 2 V lands on a conducting solution at -40 C and 105 C, and the
+switching ramp ends below the holding current at -40 C and 27 C.
 
 The diode combs are drawn for low capacitance, not for metal current. During the 1.33 A pulse
 the string's finger roots carry 84 to 157 mA per um of metal 1 width, and d_dn's plate 169 mA

@@ -225,3 +225,26 @@ core. On the schematic the two cuts moved the peak by 70 mV and the pad capacita
 because d_up feeds the rail and d1's spreading estimate grows to 0.278 ohm. The combs now carry
 up to about 160 mA per um of metal 1 width at the finger roots during the 1.33 A pulse, which
 the datasheet's limitations state.
+
+## Model turn-on fitted on slow pulses
+
+The real-number model's SCR takes a share of the clamp current that grows with the trigger
+charge delivered since firing, Q / Q_ON. The first fit took Q_ON from 100 ns pulses with a
+10 ns rise and every sample of the first 20 ns whose share lay between 0.1 and 0.9. On the
+drawn core that gave 19.2 pC and an hbm peak within 0.3% at tt, but 30.6 pC and 13.4% in the
+PNP configuration, because d_up's vertical PNP keeps part of the current after the latch, and the
+samples after it pulled the fit. Fitted on the rising share alone, the same pulses gave 13.9 pC
+and a peak 7% low on the drawn core: a 10 ns edge lets the rail and the trigger settle before the
+SCR takes over, so it needs less charge than a 2 ns discharge. The pulses now rise in 1 ns, and
+the fit stops where the share first reaches 0.9 (or its largest value). Q_ON is then 20.4 to
+20.7 pC at the three corners, and the model's hbm peak is within 2% of the transistors on the
+drawn core and in the PNP configuration at tt (model bench, `signoff sim`).
+
+## Real-number model too slow at a fixed step
+
+The first model settled the pad by 60 bisections at a fixed 10 ps step, and the 3 us hbm run
+took 4.5 minutes in Icarus. The model now steps whenever an input changes and at least every
+T_STEP (1 ns), settles the pad by Newton steps inside a bisection bracket, and the hbm bench
+takes 5 ps steps only over the first 50 ns, with the tester's inductor current updated exactly
+over each step so that the coarse steps of the tail stay stable. The run takes 2.5 s and the peak
+moved by 8 mV.
