@@ -21,7 +21,6 @@ MODEL = ROOT / "models" / "druvane_clamp_model.sv"
 # the corner's run folder, header and netlist, from signoff's environment
 FOLDER = HEADER = NETLIST = None
 
-POWERED_RAIL = 1.98
 HOLD_RAILS = (1.98, 3.3)
 TLP_LEVELS = (30, 45, 60, 75, 90)
 TLP_WINDOW = (70e-9, 90e-9)
