@@ -109,6 +109,8 @@ core, the clamp with the PNPs on the schematic, and the core alone with its DRC,
 
 `make test` needs `signoff`, the project's sign-off command, installed on the machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. ngspice, OpenVAF, Magic, Icarus Verilog
-(`iverilog` and `vvp`) and the SKY130 kit under `$PDK_ROOT` are needed too. `make layout-plot` draws the core's PNGs with KLayout's
-Python module in `$PYTHON_EXE`. `.ci/run` installs the rest and runs `make test`. After a
-sign-off run, `make results` rewrites the tables of this file and of the datasheet.
+(`iverilog` and `vvp`) and the SKY130 kit under `$PDK_ROOT` are needed too. `.ci/run` installs
+the rest and runs `make test`. After a sign-off run, `make results` rewrites the tables of this
+file and of the datasheet. `make plots` draws the datasheet's curves from runs at tt and from the
+recorded rail-load sweep (`make rail-sweep` first), and `make layout-plot` draws the core's PNGs
+with KLayout's Python module in `$PYTHON_EXE`.

@@ -117,7 +117,9 @@ is a shunt. The idle hold draws at most 20 nA at 1.98 V (row hold_idle).
 
 A fast power-up (0 to 1.98 V in 50 ns) fires the clamp. The trigger then draws about 10 to 14 mA
 from the supply into the P-well for the hold's time and lets go, and the SCR does not latch,
-because the pad's 1.98 V lies below the holding voltage. The bleed draws 90 nA at 1.8 V, most of
+because the pad's 1.98 V lies below the holding voltage. The real-number model asserts its
+false-trigger flag on the same ramp and stays quiet on the 1 us one, as the transistors do
+(row model_states). The bleed draws 90 nA at 1.8 V, most of
 the quiescent current.
 
 ## Discharge
@@ -252,8 +254,8 @@ fails on any unknown output after reset, and so does the ramp bench at every ste
 | V_ON | V | latched I-V intercept, trigger on | extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns | 3.25 | 3.44 | 2.99 |
 | R_ON | ohm | latched I-V slope, trigger on | extracted, clamp, 100 ns pulses from 0.5 A, 70 to 90 ns | 0.935 | 0.894 | 0.981 |
 | Q_ON | pC | trigger charge at which the SCR takes the whole current | extracted, clamp, the same pulses' first 20 ns | 20.7 | 20.4 | 20.6 |
-| V_HOLD | V | holding voltage, trigger off | extracted, clamp, holding bench | 3.16 | 3.49 | 2.73 |
-| I_HOLD | mA | holding current, trigger off | extracted, clamp, holding bench | 132 | 180 | 88.8 |
+| V_HOLD | V | holding voltage, trigger off, at the corner's temperature | extracted, clamp, holding bench | 3.16 | 3.49 | 2.73 |
+| I_HOLD | mA | holding current, trigger off, at the corner's temperature | extracted, clamp, holding bench | 132 | 180 | 88.8 |
 | R_HOLD | ohm | I-V slope from the holding point to twice its current | extracted, clamp, holding bench | 1.93 | 1.4 | 2.89 |
 | C_PAD | fF | pad capacitance at 0.9 V, 1 GHz | extracted, clamp, vdd powered | 206 | 215 | 199 |
 | C_VDD | pF | the macro's own rail capacitance | extracted, clamp, 1 MHz | 2.1 | 2.19 | 2.03 |
