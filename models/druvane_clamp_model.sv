@@ -95,16 +95,17 @@ module druvane_clamp_model #(
   // more than its latched I-V allows.
   task automatic branches(input real v, input real dt, output real total, output real rail,
                           output real up, output real scr);
-    real share;
+    real share, limit;
     rail = vdd_powered ? vdd_in : floating_rail(v, dt);
     up = up_current(v, rail);
     case (state)
       OFF: scr = 0.0;
       TRIGGERED: begin
         share = charge / Q_ON;
+        limit = latched_current(v);
         scr = up * share / (1.0 - share);
-        if (scr > latched_current(v))
-          scr = latched_current(v);
+        if (scr > limit)
+          scr = limit;
       end
       default: scr = latched_current(v);
     endcase

@@ -3,11 +3,11 @@ import math
 import numpy as np
 
 import waveform
+from figures import TRIGGER_WINDOW
 from waveform import WaveformError
 
 TRIGGER_LIMIT = 100e-6
 SCR_LIMIT = 1e-3
-TRIGGER_WINDOW = 10e-9
 
 
 def check_length(*arrays):
