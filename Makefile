@@ -2,6 +2,7 @@ BUILD := build
 OSDI := $(BUILD)/druvane_scr.osdi
 GDS := $(BUILD)/gds/druvane_core.gds
 NETLIST := $(BUILD)/extracted/druvane_core_sim.spice
+HRHC_NETLIST := $(BUILD)/extracted/druvane_core_hrhc_sim.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # what a simulation of signoff/druvane.toml reads: the model and the core's netlist
 SIMULATED := $(OSDI) $(NETLIST)
@@ -12,7 +13,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: $(OSDI) $(GDS) $(NETLIST)
+build: $(OSDI) $(GDS) $(NETLIST) $(HRHC_NETLIST)
 
 $(OSDI): models/druvane_scr.va
 	mkdir -p $(BUILD)
@@ -26,9 +27,15 @@ $(GDS): layout/druvane_core.tcl
 gds: $(GDS)
 
 # Magic's netlist through sign-off's own extraction, then rs_int=0 on the diodes
-$(NETLIST): $(GDS) layout/junction_rs.py $(wildcard cells/*.spice)
+$(NETLIST): $(GDS) layout/sim_netlist.py $(wildcard cells/*.spice)
 	signoff extract signoff/druvane_core.toml druvane_core
-	python3 layout/junction_rs.py $(BUILD)/extracted/druvane_core.spice $@
+	python3 layout/sim_netlist.py $(BUILD)/extracted/druvane_core.spice $@
+
+# the same GDS in Magic's high-capacitance style, for the pad_cap_hrhc row
+$(HRHC_NETLIST): $(GDS) layout/extract_hrhc.tcl layout/sim_netlist.py cells/druvane_core.spice
+	mkdir -p $(BUILD)/extracted/hrhc
+	cd $(BUILD)/extracted/hrhc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract_hrhc.tcl </dev/null
+	python3 layout/sim_netlist.py $(BUILD)/extracted/hrhc/druvane_core.spice $@
 
 unit:
 	python3 -m pytest -q tests

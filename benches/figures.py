@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import core_devices
+import robustness
 import waveform
 from waveform import WaveformError
 
@@ -20,6 +22,12 @@ HOLD_TRIGGER_LIMIT = 100e-6
 GATE_ON_LEVEL = 1.0
 KICK_LENGTH = 10e-9
 LATCHUP_DELAY = 1e-6
+
+# what layout/druvane_core.tcl drew of each discharge path, written beside the GDS
+TALLY = Path(__file__).resolve().parent.parent / "build" / "gds" / "druvane_core.paths"
+
+# each path's current in the hbm record, by the resistor that carries it
+PATH_CURRENTS = (("d1", "i_d1"), ("d2", "i_d2"), ("d_up", "i_up"), ("d_dn", "i_dn"), ("scr", "i_scr"))
 
 
 def warn(message):
@@ -121,6 +129,66 @@ def hbm_fast(path, start):
     return [("peak_pad_v", np.max(v_pad))]
 
 
+def no_figures(path, start):
+    return []
+
+
+# every hbm deck: each path's peak current, I2t and robustness, and the
+# largest voltage across any core device
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise WaveformError("SIGNOFF_TEMP is not set, so the metal's starting temperature is unknown")
+    try:
+        return float(text)
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_TEMP '{text}' is not a temperature") from None
+
+
+def path_stress(t, current):
+    """Peak magnitude (A) and I2t (A2 s) of a path's current."""
+    return float(np.max(np.abs(current))), float(np.trapezoid(current * current, t))
+
+
+def discharge(path, tally, temperature, cells):
+    names = [column for _, column in PATH_CURRENTS]
+    t, v_pad, *currents = waveform.read(path, ["time", "v_pad"] + names)
+
+    figures = [("peak_pad_mag_v", np.max(np.abs(v_pad)))]
+    for (name, _), current in zip(PATH_CURRENTS, currents):
+        peak, i2t = path_stress(t, current)
+        figures += [(f"{name}_peak_ma", peak * 1e3), (f"{name}_i2t_a2us", i2t * 1e6)]
+        if name in tally:
+            figures += robustness.path_figures(name, peak, i2t, tally[name], temperature)
+    return figures + device_voltages(path, cells)
+
+
+def device_voltages(path, cells):
+    devices = core_devices.mos_devices(cells)
+    nets = sorted({net for _, drain, gate, source in devices for net in (drain, gate, source)})
+    t, *values = waveform.read(path, ["time"] + [core_devices.column(net) for net in nets])
+    voltage = dict(zip(nets, values))
+
+    largest = {"vgs": 0.0, "vgd": 0.0, "vds": 0.0}
+    for terminals in {device[1:] for device in devices}:
+        drain, gate, source = (voltage[net] for net in terminals)
+        largest["vgs"] = max(largest["vgs"], float(np.max(np.abs(gate - source))))
+        largest["vgd"] = max(largest["vgd"], float(np.max(np.abs(gate - drain))))
+        largest["vds"] = max(largest["vds"], float(np.max(np.abs(drain - source))))
+    return [(f"{name}_max_v", value) for name, value in largest.items()] + \
+        [("device_max_v", max(largest.values()))]
+
+
+def rail_load(path, tally, temperature):
+    """d_up at the largest rail load, from the deck's second run."""
+    t, i_up = waveform.read(path, ["time", "i_up"])
+    peak, i2t = path_stress(t, i_up)
+    figures = [("d_up_5n_peak_ma", peak * 1e3), ("d_up_5n_i2t_a2us", i2t * 1e6)]
+    return figures + [(name.replace("d_up_", "d_up_5n_"), value)
+                      for name, value in robustness.path_figures("d_up", peak, i2t, tally["d_up"], temperature)]
+
+
 def turn_on(path, start):
     t, v_pad, v_ngate, v_vdd = waveform.read(path, ["time", "v_pad", "v_ngate", "v_vdd"])
     waveform.check_inside(t, start, "start")
@@ -211,6 +279,9 @@ def latchup(path, start):
 BENCHES = {
     "hbm": (hbm, "refused"),
     "hbm_fast": (hbm_fast, "refused"),
+    "hbm_ns": (no_figures, "refused"),
+    "hbm_pd": (no_figures, "refused"),
+    "hbm_powered": (no_figures, "refused"),
     "hbm_estimates": (hbm_recorded, "refused"),
     "hbm_second": (hbm_second, "required"),
     "hbm_second_close": (hbm_second, "required"),
@@ -223,10 +294,16 @@ BENCHES = {
 }
 
 # benches that read another bench's record
-RECORDS = {"hbm_estimates": "hbm", "hbm_second_close": "hbm_second"}
+RECORDS = {"hbm_estimates": "hbm", "hbm_second_close": "hbm_second", "hbm_fast": "hbm", "hbm_ns": "hbm",
+           "hbm_pd": "hbm", "hbm_powered": "hbm"}
+
+# benches whose record is an hbm deck's, with the discharge figures; hbm
+# also ran a second discharge with 5 nF on vdd
+DISCHARGES = {"hbm", "hbm_fast", "hbm_ns", "hbm_pd", "hbm_powered", "hbm_estimates"}
+RAIL_LOAD = {"hbm": "hbm_rail.txt"}
 
 
-def measure(bench, path, start=None):
+def measure(bench, path, start=None, tally_path=TALLY):
     function, start_rule = BENCHES[bench]
     if start_rule == "refused" and start is not None:
         raise WaveformError(f"{bench} takes no --start")
@@ -235,7 +312,16 @@ def measure(bench, path, start=None):
     if start is None:
         start = 0.0
 
-    figures = [(name, float(value)) for name, value in function(path, start)]
+    figures = list(function(path, start))
+    if bench in DISCHARGES:
+        tally = robustness.read_tally(tally_path)
+        temperature = corner_temperature()
+        folder = Path(path).parent
+        figures += discharge(path, tally, temperature, folder / "cells.spice")
+        if bench in RAIL_LOAD:
+            figures += rail_load(folder / RAIL_LOAD[bench], tally, temperature)
+
+    figures = [(name, float(value)) for name, value in figures]
     for name, value in figures:
         if not math.isfinite(value):
             raise WaveformError(f"{name} is not a finite number")

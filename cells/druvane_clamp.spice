@@ -1,6 +1,7 @@
 .subckt druvane_clamp pad vdd vss est_d1=1 est_d2=1 est_up=1 est_dn=1 est_anode=1 est_cathode=1
-+ est_pad=1 est_vss=1 est_n1=1 est_route=1 est_pt=1 est_nt=1 est_pw=1
-* each est_ scales one estimate for the recorded sweep and is 1 otherwise
++ est_pad=1 est_vss=1 est_n1=1 est_route=1 est_pt=1 est_nt=1 est_pw=1 route_cap=23.7f
+* each est_ scales one estimate for the recorded sweep and is 1 otherwise;
+* route_cap is the pad route's wiring at nominal capacitance (below)
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt_core nt_core druvane_core
 
 * 600 um wide, so its stripes and its own drop stay small at 1.33 A; anode to
@@ -16,34 +17,48 @@ nscr anode_scr nt pt cathode_scr druvane_scr_device w=600 lac=1.0 dnw=90 rpw={7.
 * 196 cm2/Vs, 0.20 ohm cm) give rho/(pi w) x 2 ln(4 d / a) with a = 1 um,
 * 1.06 ohm x 7.38 = 7.8 ohm; the lighter substrate below only raises it
 
-* diode spreading, 70 ohm um over each drawn perimeter (the kit's
+* Silicon spreading, 70 ohm um over each drawn perimeter (the kit's
 * esd_rf_diode_pd2nw_11v0 sizes give 48 to 51 ohm um taken as square junctions
-* of 100, 200 and 300 um2, so 70 ohm um sits at the high side)
-rpar_d1 pad_bus pad_string {0.278*est_d1}
-rpar_d2 anode_string n1_route {0.083*est_d2}
-rpar_up pad_bus pad_up {0.667*est_up}
-rpar_dn pad_bus pad_dn {1.4*est_dn}
+* of 100, 200 and 300 um2, so 70 ohm um sits at the high side). It follows the
+* carriers' mobility, mu ~ T^-1.5 at the wells' doping, which tc1 and tc2
+* give within 3 % from -40 to 105 C about 27 C.
+.param tc1_si=5.0e-3 tc2_si=8.3e-6
+rpar_d1 pad_bus d1_metal {0.278*est_d1} tc1={tc1_si} tc2={tc2_si}
+rpar_d2 anode_string d2_metal {0.083*est_d2} tc1={tc1_si} tc2={tc2_si}
+rpar_up pad_bus up_metal {0.417*est_up} tc1={tc1_si} tc2={tc2_si}
+rpar_dn pad_bus dn_metal {0.449*est_dn} tc1={tc1_si} tc2={tc2_si}
 
-* scr stripes by the same rule on the facing edge only, since current leaves
-* each stripe towards the other: 70 ohm um / 600 um
-rpar_anode anode anode_scr {0.117*est_anode}
-rpar_cathode cathode_scr cathode {0.117*est_cathode}
+* Drawn metal of each path inside the core, which the capacitance-only
+* extraction leaves out: both sides of the junction, from the tally of squares
+* that the layout script writes (build/gds/druvane_core.paths), each stack of
+* layers taken in parallel and the result set as met3 squares at 0.046 ohm,
+* so the kit's metal model gives its corner and temperature.
+rmet_d1 d1_metal pad_string sky130_fd_pr__res_generic_m3 w=10 l={10*1.3*est_d1}
+rmet_d2 d2_metal n1_route sky130_fd_pr__res_generic_m3 w=10 l={10*0.4*est_d2}
+rmet_up up_metal pad_up sky130_fd_pr__res_generic_m3 w=10 l={10*9.8*est_up}
+rmet_dn dn_metal pad_dn sky130_fd_pr__res_generic_m3 w=10 l={10*2.2*est_dn}
 
-* metal: pad to the string and the scr cathode to the vss bus, each 80 um of
-* met3 and met4 40 um wide in parallel (2 squares at 0.047 ohm/sq), plus vias
-rpar_pad pad pad_bus {0.05*est_pad}
-rpar_vss cathode vss {0.05*est_vss}
-* n1 between d1's well taps and d2's p+, taken as 20 um of met2 and met3
-* 20 um wide; the drawn spine is shorter (2.6 um of a 28 um wide sheet), but
-* the comb fingers that feed it run on met1 alone for half their length, and
-* the core joins d1 and d2 inside, so this sits in series on the anode side
-rpar_n1 n1_route anode_route {0.034*est_n1}
+* scr stripes by the same silicon rule on the facing edge only, since current
+* leaves each stripe towards the other: 70 ohm um / 600 um
+rpar_anode anode anode_scr {0.117*est_anode} tc1={tc1_si} tc2={tc2_si}
+rpar_cathode cathode_scr cathode {0.117*est_cathode} tc1={tc1_si} tc2={tc2_si}
+
+* Pad route from the bond pad to the core's pad ports, on met5 over the
+* diodes: 80 um long and 30 um wide, 2.7 squares at 0.0275 ohm (0.07 ohm,
+* 0.1 V at 1.33 A). Its wiring to the substrate from the same route, with the
+* kit's Magic coefficients for met5 (nominal 6.3 aF/um2 and 39 aF/um of
+* edge): 2400 um2 and 220 um of edge give 23.7 fF.
+rpar_pad pad pad_bus sky130_fd_pr__res_generic_m5 w=30 l={80*est_pad}
+cwire_pad pad_bus vss {route_cap}
+
+* scr cathode to the vss bus, 80 um of met3 and met4 40 um wide in parallel
+rpar_vss cathode vss sky130_fd_pr__res_generic_m3 w=80 l={80*est_vss}
+* n1 between the string's diodes and the scr's side of the core, taken as
+* 20 um of met2 and met3 20 um wide
+rpar_n1 n1_route anode_route sky130_fd_pr__res_generic_m3 w=20 l={15*est_n1}
 * d2 to the scr anode, 40 um of met3 and met4 30 um wide, 1.3 squares each
-rpar_anode_route anode_route anode {0.035*est_route}
-* trigger lines, 150 um of met2 10 um wide (15 squares at 0.125 ohm/sq)
-rpar_pt pt_core pt {1.9*est_pt}
-rpar_nt nt_core nt {1.9*est_nt}
-
-* pad metal inside the macro
-cwire_pad pad_bus vss 30f
+rpar_anode_route anode_route anode sky130_fd_pr__res_generic_m3 w=60 l={40*est_route}
+* trigger lines, 150 um of met2 10 um wide (15 squares)
+rpar_pt pt_core pt sky130_fd_pr__res_generic_m2 w=10 l={150*est_pt}
+rpar_nt nt_core nt sky130_fd_pr__res_generic_m2 w=10 l={150*est_nt}
 .ends druvane_clamp

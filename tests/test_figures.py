@@ -67,7 +67,7 @@ def test_hbm_figures(tmp_path, swap):
         signals["ic_npn"], signals["ic_pnp"] = signals["ic_pnp"], signals["ic_npn"]
     path = build(tmp_path, "hbm", 400 * NS, signals)
 
-    result = as_dict(figures.measure("hbm", path))
+    result = as_dict(figures.hbm(path, 0.0))
 
     # ic_pnp reaches 100 uA at 201.96 ns, where i_pad is 99.51 mA
     assert list(result) == ["peak_pad_v", "scr_ma", "release_ma", "tail_peak_v", "hold_us"]
@@ -84,7 +84,7 @@ def test_hbm_without_release_reports_end_values(tmp_path, capsys):
     signals["ic_npn"] = [(0, 0.0), (2 * NS, 0.8), (400 * NS, 0.3)]
     path = build(tmp_path, "hbm", 400 * NS, signals)
 
-    result = as_dict(figures.measure("hbm", path))
+    result = as_dict(figures.hbm(path, 0.0))
 
     assert result["release_ma"] == pytest.approx(50.0)
     assert result["tail_peak_v"] == pytest.approx(0.5)
@@ -97,7 +97,7 @@ def test_hbm_hold_follows_the_rail(tmp_path):
     signals["v_vdd"] = [(0, 0.0), (1 * NS, 3.0), (200 * NS, 1.0), (400 * NS, 1.0)]
     path = build(tmp_path, "hbm", 400 * NS, signals)
 
-    assert as_dict(figures.measure("hbm", path))["hold_us"] == pytest.approx(0.31)
+    assert as_dict(figures.hbm(path, 0.0))["hold_us"] == pytest.approx(0.31)
 
 
 def test_hbm_hold_that_never_lets_go_reports_the_record(tmp_path, capsys):
@@ -105,7 +105,7 @@ def test_hbm_hold_that_never_lets_go_reports_the_record(tmp_path, capsys):
     signals["v_det"] = [(0, 0.0), (400 * NS, 0.0)]
     path = build(tmp_path, "hbm", 400 * NS, signals)
 
-    assert as_dict(figures.measure("hbm", path))["hold_us"] == pytest.approx(0.4)
+    assert as_dict(figures.hbm(path, 0.0))["hold_us"] == pytest.approx(0.4)
     assert "does not let det go" in capsys.readouterr().err
 
 
@@ -132,7 +132,7 @@ def test_recorded_hbm_reports_a_source_left_charged(tmp_path):
     signals["v_src"] = [(0, 2000.0), (400 * NS, 8.7)]
     path = build(tmp_path, "hbm_estimates", 400 * NS, signals)
 
-    result = as_dict(figures.measure("hbm_estimates", path))
+    result = as_dict(figures.hbm_recorded(path, 0.0))
 
     assert result["source_end_v"] == pytest.approx(8.7)
     assert result["release_ma"] == pytest.approx(99.51, rel=1e-6)
@@ -143,7 +143,7 @@ def test_recorded_hbm_reports_a_source_left_charged(tmp_path):
 def test_hbm_fast_peak(tmp_path):
     path = build(tmp_path, "hbm_fast", 100 * NS, {"v_pad": [(0, 0.0), (1 * NS, 7.5), (100 * NS, 1.0)]})
 
-    assert figures.measure("hbm_fast", path) == [("peak_pad_v", pytest.approx(7.5))]
+    assert figures.hbm_fast(path, 0.0) == [("peak_pad_v", pytest.approx(7.5))]
 
 
 def test_hbm_estimates_reports_a_source_left_charged(tmp_path):
@@ -151,7 +151,7 @@ def test_hbm_estimates_reports_a_source_left_charged(tmp_path):
     signals["v_src"] = [(0, 2000.0), (400 * NS, 6.0)]
     path = build(tmp_path, "hbm_estimates", 400 * NS, signals)
 
-    result = as_dict(figures.measure("hbm_estimates", path))
+    result = as_dict(figures.hbm_recorded(path, 0.0))
 
     assert result["peak_pad_v"] == pytest.approx(9.0)
     assert result["tail_peak_v"] == pytest.approx(4.5)
