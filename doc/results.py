@@ -12,6 +12,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 MAIN = "druvane"
 PNP = "druvane_pnp"
 CORE = "druvane_core"
+HRHC = "druvane_hrhc"
 
 # the drawn core's figures: label, figure, unit, source
 LAYOUT = (
@@ -42,7 +43,57 @@ LABELS = {
     "hold_time_fast": "hold time, fast corner",
     "hold_time_slow": "hold time, slow corner",
     "hold_idle": "idle current of the hold at 1.98 V",
+    "peak_pad_ns": "peak pad voltage magnitude, NS mode",
+    "peak_pad_pd": "peak pad voltage, PD mode",
+    "peak_pad_powered": "peak pad voltage, powered chip",
+    "device_voltage_hbm": "largest core device voltage, PS mode",
+    "device_voltage_hbm_fast": "largest core device voltage, 1 ns rise",
+    "device_voltage_hbm_ns": "largest core device voltage, NS mode",
+    "device_voltage_hbm_pd": "largest core device voltage, PD mode",
+    "device_voltage_hbm_powered": "largest core device voltage, powered chip",
+    "junction_d1": "d1 current per um of junction, PS mode",
+    "metal_d1": "d1 metal rise, PS mode",
+    "cuts_d1": "d1 current per cut, PS mode",
+    "junction_d2": "d2 current per um of junction, PS mode",
+    "metal_d2": "d2 metal rise, PS mode",
+    "cuts_d2": "d2 current per cut, PS mode",
+    "junction_d_up": "d_up current per um of junction, PD mode",
+    "metal_d_up": "d_up metal rise, PD mode",
+    "cuts_d_up": "d_up current per cut, PD mode",
+    "junction_d_up_powered": "d_up current per um of junction, powered chip",
+    "metal_d_up_powered": "d_up metal rise, powered chip",
+    "cuts_d_up_powered": "d_up current per cut, powered chip",
+    "junction_d_up_5n": "d_up current per um of junction, PS mode on 5 nF",
+    "metal_d_up_5n": "d_up metal rise, PS mode on 5 nF",
+    "cuts_d_up_5n": "d_up current per cut, PS mode on 5 nF",
+    "junction_d_dn": "d_dn current per um of junction, NS mode",
+    "metal_d_dn": "d_dn metal rise, NS mode",
+    "cuts_d_dn": "d_dn current per cut, NS mode",
 }
+
+# the pad capacitance on the high-capacitance extraction, a configuration of its own
+HRHC_ROW = ("pad_cap_hrhc", "pad capacitance at 0.9 V, 1 GHz, high-capacitance extraction", "ss_cold")
+
+# zap modes: bench and its mode, for the peak and device-voltage table
+MODES = (
+    ("hbm", "PS, vdd floating on 100 pF"),
+    ("hbm_fast", "PS, 1 ns rise"),
+    ("hbm_ns", "NS, vdd floating on 100 pF"),
+    ("hbm_pd", "PD, vss floating on 100 pF"),
+    ("hbm_powered", "PS on a powered chip, 1.98 V"),
+)
+
+# each drawn path in the mode that loads it: label, bench and figure prefix
+PATHS = (
+    ("d1", "hbm", "d1"),
+    ("d2", "hbm", "d2"),
+    ("d_up, PD", "hbm_pd", "d_up"),
+    ("d_up, powered chip", "hbm_powered", "d_up"),
+    ("d_up, PS on 5 nF", "hbm", "d_up_5n"),
+    ("d_dn, NS", "hbm_ns", "d_dn"),
+)
+JUNCTION_LIMIT = 10.0
+HBM_LEVEL = 2.0
 
 # bench, figure and its unit, for the discharge table
 DISCHARGE = (
@@ -200,7 +251,7 @@ def limit_text(row):
     return f"at most {number(row['max'])} {unit}"
 
 
-def row_table(rows, main, pnp, layout):
+def row_table(rows, main, pnp, layout, hrhc):
     lines = ["| row | limit | tt | ss_cold | ff_hot | with the PNPs, worst | netlist |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -224,9 +275,53 @@ def row_table(rows, main, pnp, layout):
             status = ", ".join(sorted(netlists))
         label = LABELS.get(name, name.replace("_", " "))
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+    name, label, corner = HRHC_ROW
+    entries = hrhc.get((name, corner))
+    value = number(max(value for value, _ in entries)) if entries else ""
+    status = "extracted, high capacitance" if entries else "not measured (signoff/pending)"
+    lines.append(f"| {label} | at most 250 fF |  | {value} |  |  | {status} |")
     for label, name, unit, source in LAYOUT:
         value = f"{number(layout[name])} {unit}"
         lines.append(f"| {label} | no limit | {value} | {value} | {value} |  | {source} |")
+    return lines
+
+
+class FigureCache:
+    def __init__(self, folder):
+        self.folder = folder
+        self.logs = {}
+
+    def __call__(self, bench, corner, name):
+        key = (bench, corner)
+        if key not in self.logs:
+            self.logs[key] = read_figures(self.folder, bench, corner)
+        if name not in self.logs[key]:
+            raise ResultsError(f"{self.folder}/spec/{bench} at {corner}: no figure {name}")
+        return self.logs[key][name]
+
+
+def mode_table(main_folder):
+    figure = FigureCache(main_folder)
+    lines = ["| bench | mode | peak pad voltage, " + ", ".join(CORNERS) + " (V) | largest core device voltage, "
+             + ", ".join(CORNERS) + " (V) |", "|---|---|---|---|"]
+    for bench, mode in MODES:
+        peaks = " / ".join(number(figure(bench, corner, "peak_pad_mag_v")) for corner in CORNERS)
+        devices = " / ".join(number(figure(bench, corner, "device_max_v")) for corner in CORNERS)
+        lines.append(f"| {bench} | {mode} | {peaks} | {devices} |")
+    return lines
+
+
+def path_table(main_folder):
+    """Each path at its worst corner, and the HBM level at the junction figure and at half of it."""
+    figure = FigureCache(main_folder)
+    lines = ["| path | bench | peak current (mA) | I2t (A2 us) | junction (mA/um) | metal rise (K) | "
+             "per cut (mA) | HBM level at 10 mA/um (kV) | at 5 mA/um (kV) |", "|---|---|---|---|---|---|---|---|---|"]
+    for label, bench, prefix in PATHS:
+        values = {name: max(figure(bench, corner, f"{prefix}_{name}") for corner in CORNERS)
+                  for name in ("peak_ma", "i2t_a2us", "ma_per_um", "rise_k", "ma_per_cut")}
+        level = HBM_LEVEL * JUNCTION_LIMIT / values["ma_per_um"]
+        cells = [number(values[name]) for name in ("peak_ma", "i2t_a2us", "ma_per_um", "rise_k", "ma_per_cut")]
+        lines.append(f"| {label} | {bench} | " + " | ".join(cells) + f" | {number(level)} | {number(level / 2)} |")
     return lines
 
 
@@ -288,7 +383,10 @@ def main(argv=None):
         main_folder, pnp_folder = arguments.build / MAIN, arguments.build / PNP
         builders = {
             "results": lambda: row_table(rows, read_values(main_folder), read_values(pnp_folder),
-                                         read_layout(arguments.build / CORE)),
+                                         read_layout(arguments.build / CORE),
+                                         read_values(arguments.build / HRHC)),
+            "modes": lambda: mode_table(main_folder),
+            "paths": lambda: path_table(main_folder),
             "discharge": lambda: discharge_table(main_folder, pnp_folder),
             "model": lambda: model_table(main_folder),
         }
