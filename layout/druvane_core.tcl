@@ -520,16 +520,16 @@ proc draw_trigger {} {
     select clear
 }
 
-# Paths tally, written beside the GDS by draw_core. The procs that paint a
-# junction, a cut array or a metal run add its line here, so an item left out
-# of the drawing drops out of the tally too.
+# Paths tally, written beside the GDS. The procs that paint a junction, a
+# cut array or a metal run add it here, so an item left out of the drawing
+# drops out of the tally too.
 set tally_lines {}
 set tally_cuts [dict create]
 set tally_squares [dict create]
 set tally_runs [dict create]
 set ports [dict create]
 
-# Magic's squares-grid rule of each cut layer: border, size and spacing in um
+# squares-grid border, size and spacing of each cut layer, from the tech file
 set cut_rules {
     licon {0 0.17 0.17} mcon {0 0.17 0.19} via1 {0.055 0.15 0.17}
     via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}
@@ -550,7 +550,9 @@ proc cut_count {layer width height} {
     return $count
 }
 
-# squares of one layer in series along a path, summed over its segments
+# Squares of one layer in series along a path, each segment weighted by the
+# square of its share of the pulse. Stacked layers are listed apiece and
+# conduct in parallel.
 proc tally_squares {path layer squares} {
     set sum $squares
     if {[dict exists $::tally_squares $path $layer]} {
@@ -559,9 +561,9 @@ proc tally_squares {path layer squares} {
     dict set ::tally_squares $path $layer $sum
 }
 
-# A metal run at its most loaded point: share of the path's current there,
-# drawn width and the layers painted. Of several pieces of one run the one
-# with the least cross-section stands.
+# A metal run at its most loaded point: the share of the path's current
+# there, its width and the layers painted. Of the pieces of one run the one
+# with the least cross-section is kept.
 set thickness {metal1 0.36 metal2 0.36 metal3 0.845 metal4 0.845 metal5 1.26}
 
 proc tally_run {path name share width layers} {
@@ -615,9 +617,9 @@ proc tally_write {file} {
     close $out
 }
 
-# Junctions are drawn in a frame of their own: stripes along y, the far side
-# north. With swap set the frame is mirrored about its diagonal, so its north
-# faces east in the cell.
+# Junctions are drawn in a frame of their own, stripes along y and the far
+# side north. With swap set the frame is mirrored about its diagonal, so that
+# its north faces east.
 set frame {0 0 0}
 
 proc frame {x y swap} {
@@ -634,7 +636,7 @@ proc jrect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a painted cut array, counted for the tally as Magic will cut it
+# cut array, counted as Magic will cut it
 proc jcut {path side type x1 y1 x2 y2} {
     jrect $type $x1 $y1 $x2 $y2
     set layer [expr {$type in {pdic ndic nsc psc} ? "licon" : $type}]
@@ -688,8 +690,7 @@ proc pad_plate {path x1 x2 top count} {
     # met5 encloses via4 by 0.31, the squares-grid border is 0.19
     jcut $path pad via4 [expr {$x1 + 0.12}] [expr {$bottom + 0.12}] [expr {$x2 - 0.12}] [expr {$top - 0.12}]
 
-    # the pad route lands on met5 over the whole plate; met4 spreads the
-    # pulse from the via4 over the plate into the stripes' via3
+    # the pad route lands on met5 over the plate, met4 spreads it to the via3
     set squares [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
     tally_squares $path met4 $squares
     tally_squares $path met5 $squares
@@ -706,7 +707,7 @@ proc far_riser {path x1 x2 bottom count} {
     jcut $path far via3 [expr {$x1 + 0.1}] [expr {$bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$top - 0.1}]
     jcut $path far via4 [expr {$x1 + 0.12}] [expr {$bottom + 0.12}] [expr {$x2 - 0.12}] [expr {$top - 0.12}]
 
-    # the pulse fans out from the bus over the riser's width into its vias
+    # fan-out from the bus into the vias
     set squares [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
     foreach layer {met3 met4 met5} {
         tally_squares $path $layer $squares
@@ -714,18 +715,17 @@ proc far_riser {path x1 x2 bottom count} {
     return $top
 }
 
-# One junction of the discharge path, drawn in the current frame. Stripes of
-# 0.5 um run along y from 0 to length; tap k is centred on x = k * pitch and
-# stripe i lies between taps i and i + 1. The taps carry the far side north,
-# each along its own finger of tap_metal on met1 and met2, into the far bus.
-# Every stripe takes its pad side from above through two zones, centred on
-# its quarter points and zone / 2 long, each with two columns of via1 to
-# via3; between them the stripe has met1 alone.
+# One junction, drawn in the current frame. Stripes of 0.5 um run along y
+# from 0 to length, tap k is centred on x = k * pitch and stripe i lies
+# between taps i and i + 1. Every stripe takes the pad from above through two
+# zones on its quarter points, zone / 2 long, with two columns of via1 to
+# via3; between them the stripe has met1 alone. Each tap carries the far side
+# north on a finger of met1 and met2 into the far bus.
 #
 # The two contact columns of a tap face their stripes at the kit's 0.34 um
-# and are joined over the gap by li. The gap keeps the tap's metal 0.8 um
-# from the pad stack, which halves the coupling of a comb on the kit's
-# 1.35 um pitch; the li costs about 20 mV at the peak.
+# and are joined by li across the gap. The gap keeps the tap's metal 0.8 um
+# from the pad stack, which the kit's 1.35 um pitch cannot; the li costs
+# about 20 mV at the peak.
 proc junction {path kind stripes length tap_metal gap zone bus} {
     set pitch [expr {1.52 + $gap}]
     set half [expr {$gap / 2.0}]
@@ -762,11 +762,10 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
         }
     }
 
-    # Between and beyond the zones a stripe's met1 alone carries the current
-    # of reach um to a zone, spread along it; four such stretches a stripe.
+    # four stretches of met1 a stripe, each reach um long
     tally_squares $path met1 [expr {4 * pow($reach, 3) / (3 * 0.3 * $length * $length * $stripes)}]
 
-    # taps, their fingers reaching into the bus
+    # taps and their fingers
     for {set k 0} {$k <= $stripes} {incr k} {
         set x [expr {$k * $pitch}]
         set west [expr {$x - $edge}]
@@ -788,15 +787,12 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
             [expr {$x - $edge}] 0.04 [expr {$x + $edge}] $bus1
     }
 
-    # An inner finger collects half of each neighbour, one stripe's current,
-    # and hands it to the bus at its root. Squares here and below are those
-    # of each layer alone, power-weighted by the share of the pulse it carries;
-    # stacked layers conduct in parallel.
+    # an inner finger takes half of each neighbour, one stripe's current
     foreach layer {met1 met2} {
         tally_squares $path $layer [expr {$length / $tap_metal / 3.0 / $stripes}]
     }
 
-    # far bus: met1 and met2 of every finger, met3 where it has one
+    # far bus
     set x1 [expr {-$edge}]
     set x2 [expr {$right + $edge}]
     jrect metal1 $x1 $bus0 $x2 $bus1
@@ -851,9 +847,9 @@ proc diodes_ring_metal {x1 y1 x2 y2} {
 
 # d2, a pd2nw array drawn with doverlap 1 and its lower-left corner at
 # (x0, y0), strapped as two combs: the stripes from n1 below, the taps up to
-# the anode plate above. A finger runs through both rows and carries two
-# stripes' current, 67 mA, so both combs have met1 and met2 along their
-# whole length. n1 and the anode face no pad net, so their coupling is free.
+# the anode. A finger runs through both rows and carries two stripes' 67 mA,
+# so both combs have met1 and met2 along their whole length (4.8 and
+# 3.6 um2/A); neither net is the pad's.
 proc string_comb {x0 y0 nx ny} {
     set pitch 1.35
     set row 10.85
@@ -929,8 +925,11 @@ proc draw_diodes {} {
     cellname create core_diodes
     load core_diodes
 
-    # d1: pad_string over its stripes, n1 on its taps north into d2
-    # 1.334 A over 240 um of long edges, 5.6 mA/um; 12 cuts a stripe.
+    # d1, n1 north into d2
+    # 1.334 A on 240 um of long edges is 5.6 mA/um. Zones of 2 x 3 cuts give
+    # 144 via1 to via3 and the plate 19 x 8 via4. A tap finger takes 111 mA
+    # on 0.56 um of met1 and met2 (3.6 um2/A), a stripe's met1 21 mA beyond
+    # its zones (5.1 um2/A).
     frame 1.7 6.7 0
     set d1 [junction d1 pd2nw 12 10.0 0.56 0.96 2.4 1.5]
     lassign [dict get $d1 x] x1 x2
@@ -939,16 +938,16 @@ proc draw_diodes {} {
     set bottom [pad_plate d1 $x1 $x2 $top 140]
     jlabel pad_string metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
 
-    # The n-well of d1 is n1 and reaches under the whole plate, so the
-    # plate's area faces n1, which the clamp sees in series with d2.
+    # The n-well of d1 is n1 and reaches under the whole plate, so that the
+    # plate faces n1, which the pad sees in series with d2, not vss.
     set well [list [expr {$x1 - 0.6}] [expr {$bottom - 0.6}] [expr {$x2 + 0.6}] [expr {$bus1 + 0.2}]]
     jrect nwell {*}$well
     lassign $well a b c d
     jring psd psc [expr {$a - 0.545}] [expr {$b - 0.545}] [expr {$c + 0.545}] [expr {$d + 0.545}]
     set d1_top [expr {6.7 + $d + 0.75}]
 
-    # d2 above, its stripe bus fed by n1 over both guard rings on met2
-    # (the band is 28 um wide, 10 um2 for 1.334 A against 4.7 needed)
+    # d2 above, fed by n1 over both guard rings on a 30 um band of met2
+    # (10.9 um2 against the 4.7 that 1.334 A needs)
     set d2_x 2.3
     set d2_y [expr {$d1_top + 0.3}]
     diodes_place xd2 sky130_fd_pr__diode_pd2nw_05v5 {w 0.5 l 10 nx 20 ny 2 doverlap 1} $d2_x $d2_y
@@ -960,8 +959,7 @@ proc draw_diodes {} {
     tally_squares d1 met2 [expr {($d2_y + 1.38 - $band0) / ($x2 - $x1)}]
     jlabel n1 metal2 [expr {1.7 + $x1}] $band0 [expr {1.7 + $x1 + 0.5}] [expr {$band0 + 1.0}]
 
-    # Anode: the tap bus rises over the guard ring on met2 into a plate on
-    # met2 and met3 up to the north edge, 134 via2 between them.
+    # anode over the guard ring on met2, then met2 and met3 to the north edge
     set plate0 [expr {$tap_bus + 0.055 - 0.5}]
     set anode_x1 [expr {$d2_x + 0.575}]
     set anode_x2 [expr {$d2_x + 28.8 - 0.465}]
@@ -971,8 +969,11 @@ proc draw_diodes {} {
     tally_squares d2 met2 [expr {(52.345 - $plate0) / ($anode_x2 - $anode_x1)}]
     jlabel anode metal3 $anode_x1 51.845 $anode_x2 52.345
 
-    # d_dn: 8 stripes of 9.4 um, 150 um of long edges, 8.9 mA/um. Its frame
-    # faces east, so vss leaves towards the core's vss bus.
+    # d_dn, vss east to the core's vss bus
+    # 1.334 A on 150.4 um of long edges is 8.9 mA/um. Zones of 2 x 5 cuts
+    # give 160 via1 to via3, plate and riser 14 x 10 via4 each. A tap finger
+    # takes 167 mA on 0.82 um of met1 and met2 (3.5 um2/A), a stripe's met1
+    # 24 mA beyond its zones (4.4 um2/A).
     set dn_x 43.2
     set dn_y 2.555
     frame $dn_x $dn_y 1
@@ -989,15 +990,15 @@ proc draw_diodes {} {
     jlabel vss metal5 [expr {$x1 + 1.0}] [expr {$riser - 2.0}] [expr {$x2 - 1.0}] [expr {$riser - 1.0}]
     set ::vss_riser [list [expr {$dn_x + $bus0}] [expr {$dn_y + $x1}] [expr {$dn_x + $riser}] [expr {$dn_y + $x2}]]
 
-    # n-well ring of d_dn on vdd, 1.5 um out from the pad plate; its north
-    # side shares its well with d_up
+    # n-well ring on vdd, 1.5 um out from the pad plate
     set ring [list [expr {$x1 - 1.5}] [expr {$bottom - 1.5}] [expr {$x2 + 1.5}] [expr {$bus1 + 0.9}]]
     jring nsd nsc {*}$ring nwell
     set ring_north [expr {$dn_y + [lindex $ring 2]}]
     set strap [list [expr {$dn_x + $bus0 + 0.3}] [expr {$dn_x + $bus1 - 0.3}]]
 
-    # d_up: 8 stripes of 10 um, 160 um of long edges, 8.3 mA/um, vdd east.
-    # Its pad plate keeps 1.5 um from the ring's met1.
+    # d_up, vdd east, its plate 1.5 um clear of the ring of d_dn
+    # 1.334 A on 160 um of long edges is 8.3 mA/um. Cuts and fingers as in
+    # d_dn; a stripe's met1 carries 25 mA beyond its zones (4.2 um2/A).
     set up_x 42.7
     set up_y [expr {$ring_north + 0.55 + 1.525}]
     frame $up_x $up_y 1
@@ -1015,7 +1016,7 @@ proc draw_diodes {} {
     set ::vdd_riser [list [expr {$up_x + $bus0}] [expr {$up_y + $x1}] [expr {$up_x + $riser}] [expr {$up_y + $x2}]]
 
     # The well of d_up reaches down into the ring of d_dn and merges with it,
-    # so its p+ ring leaves out that side and stops 0.34 um clear of it.
+    # so its p+ ring leaves out that side and stops 0.34 um short of it.
     set well [list [expr {$x1 - 0.6}] [expr {$bottom - 0.6}] [expr {$x2 + 0.6}] [expr {$bus1 + 0.2}]]
     lassign $well a b c d
     jrect nwell $a $b $c $d
@@ -1028,7 +1029,7 @@ proc draw_diodes {} {
     jline psd psc $a $d $c $d
     jline psd psc $c $b $c $d
 
-    # the ring of d_dn reaches vdd on met2 at the bus of d_up
+    # ring of d_dn to the bus of d_up
     frame 0 0 0
     lassign $strap sx1 sx2
     jrect via1 [expr {$sx1 + 0.1}] [expr {$ring_north - 0.13}] [expr {$sx2 - 0.1}] [expr {$ring_north + 0.13}]
