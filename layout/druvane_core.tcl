@@ -930,7 +930,9 @@ proc draw_diodes {} {
     # 144 via1 to via3 and the plate 19 x 8 via4. A tap finger takes 111 mA
     # on 0.56 um of met1 and met2 (3.6 um2/A), a stripe's met1 21 mA beyond
     # its zones (5.1 um2/A).
-    frame 1.7 6.7 0
+    set d1_x 1.755
+    set d1_y 6.7
+    frame $d1_x $d1_y 0
     set d1 [junction d1 pd2nw 12 10.0 0.56 0.96 2.4 1.5]
     lassign [dict get $d1 x] x1 x2
     lassign [dict get $d1 bus] bus0 bus1
@@ -944,20 +946,20 @@ proc draw_diodes {} {
     jrect nwell {*}$well
     lassign $well a b c d
     jring psd psc [expr {$a - 0.545}] [expr {$b - 0.545}] [expr {$c + 0.545}] [expr {$d + 0.545}]
-    set d1_top [expr {6.7 + $d + 0.75}]
+    set d1_top [expr {$d1_y + $d + 0.75}]
 
     # d2 above, fed by n1 over both guard rings on a 30 um band of met2
     # (10.9 um2 against the 4.7 that 1.334 A needs)
-    set d2_x 2.3
+    set d2_x 2.355
     set d2_y [expr {$d1_top + 0.3}]
     diodes_place xd2 sky130_fd_pr__diode_pd2nw_05v5 {w 0.5 l 10 nx 20 ny 2 doverlap 1} $d2_x $d2_y
     tally junction d2 40 10.0 0.5
     lassign [string_comb $d2_x $d2_y 20 2] d2_right d2_top tap_bus
     frame 0 0 0
-    set band0 [expr {6.7 + $bus0}]
-    jrun d1 n1_band 1.0 metal2 [expr {1.7 + $x1}] $band0 [expr {1.7 + $x2}] [expr {$d2_y + 1.38}]
+    set band0 [expr {$d1_y + $bus0}]
+    jrun d1 n1_band 1.0 metal2 [expr {$d1_x + $x1}] $band0 [expr {$d1_x + $x2}] [expr {$d2_y + 1.38}]
     tally_squares d1 met2 [expr {($d2_y + 1.38 - $band0) / ($x2 - $x1)}]
-    jlabel n1 metal2 [expr {1.7 + $x1}] $band0 [expr {1.7 + $x1 + 0.5}] [expr {$band0 + 1.0}]
+    jlabel n1 metal2 [expr {$d1_x + $x1}] $band0 [expr {$d1_x + $x1 + 0.5}] [expr {$band0 + 1.0}]
 
     # anode over the guard ring on met2, then met2 and met3 to the north edge
     set plate0 [expr {$tap_bus + 0.055 - 0.5}]
@@ -974,7 +976,7 @@ proc draw_diodes {} {
     # give 160 via1 to via3, plate and riser 14 x 10 via4 each. A tap finger
     # takes 167 mA on 0.82 um of met1 and met2 (3.5 um2/A), a stripe's met1
     # 24 mA beyond its zones (4.4 um2/A).
-    set dn_x 43.2
+    set dn_x 43.255
     set dn_y 2.555
     frame $dn_x $dn_y 1
     set dn [junction d_dn pw2nd 8 9.4 0.82 1.21 3.9 3.0]
@@ -999,7 +1001,7 @@ proc draw_diodes {} {
     # d_up, vdd east, its plate 1.5 um clear of the ring of d_dn
     # 1.334 A on 160 um of long edges is 8.3 mA/um. Cuts and fingers as in
     # d_dn; a stripe's met1 carries 25 mA beyond its zones (4.2 um2/A).
-    set up_x 42.7
+    set up_x 42.755
     set up_y [expr {$ring_north + 0.55 + 1.525}]
     frame $up_x $up_y 1
     set up [junction d_up pd2nw 8 10.0 0.82 1.21 3.9 3.0]
@@ -1091,6 +1093,11 @@ proc draw_core {} {
     draw_control
     draw_trigger
     draw_diodes
+
+    # getcell puts a cell's lower-left corner on the box, so the diodes go
+    # where their own coordinates are and the top cell can use them
+    select top cell
+    set diodes_corner [lmap value [lrange [box values] 0 1] {expr {$value * 0.005}}]
     draw_bleed
     cellname create druvane_core
     load druvane_core
@@ -1099,7 +1106,7 @@ proc draw_core {} {
     # edge, which faces it, and the pad nets rise to met5 over their diodes
     set top 52.345
     set trigger_y [expr {$top - 19.02}]
-    core_place core_diodes xdiodes 0 0
+    core_place core_diodes xdiodes {*}$diodes_corner
     core_place core_trigger xtrigger 74 $trigger_y upsidedown
     core_place core_control xcontrol 214 0 sideways
     core_place core_bleed xbleed 294 0
