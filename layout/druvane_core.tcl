@@ -724,8 +724,8 @@ proc far_riser {path x1 x2 bottom count} {
 #
 # The two contact columns of a tap face their stripes at the kit's 0.34 um
 # and are joined by li across the gap. The gap keeps the tap's metal 0.8 um
-# from the pad stack, which the kit's 1.35 um pitch cannot; the li costs
-# about 20 mV at the peak.
+# from the pad stack, which the kit's 1.35 um pitch cannot; the li's 0.3 to
+# 0.4 um to the tap's mcon cost 30 to 40 mV at the peak.
 proc junction {path kind stripes length tap_metal gap zone bus} {
     set pitch [expr {1.52 + $gap}]
     set half [expr {$gap / 2.0}]
