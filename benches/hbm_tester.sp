@@ -1,8 +1,10 @@
 * hbm tester: a step behind an uncharged 100 pF stands for the charged
 * capacitor, whose voltage is v(held); 1.5 kohm with lhbm sets the rise
 * (1.5 uH for 2 ns), and vhbm is raised to put the level's full current,
-* 1.33 A at 2 kV, into the pad
-vcharge src 0 pwl(0 0 10p {vhbm})
+* 1.33 A at 2 kV, into the pad. The step takes 100 ps, because ngspice stalls
+* on a 10 ps step of -2 kV at d_dn; the pad current's 1 ns L/R hides it
+* (2 mV on the ps peak).
+vcharge src 0 pwl(0 0 100p {vhbm})
 chbm src held 100p
 rhbm held tester 1.5k
 lhbm tester pad_in {lhbm}

@@ -4,7 +4,7 @@ druvane pad capacitance at 0.9 V and 1 GHz, vdd powered
 
 * the pad route's wiring at nominal capacitance, raised by the
 * high-capacitance configuration
-.param route_cap=23.7f
+.param route_cap=17.9f
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5

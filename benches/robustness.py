@@ -111,10 +111,10 @@ def read_tally(path):
                     raise ValueError(f"unknown metal in '{words[5]}'")
                 entry["runs"].append((words[2], share, width * 1e-6, metals))
             elif kind == "squares" and len(words) == 4:
-                layer, squares = words[2], float(words[3])
-                if layer not in METALS or squares < 0:
-                    raise ValueError(f"unknown metal '{layer}' or negative squares")
-                entry["squares"][layer] = entry["squares"].get(layer, 0.0) + squares
+                metals, squares = tuple(sorted(words[2].split(","))), float(words[3])
+                if any(metal not in METALS for metal in metals) or squares < 0:
+                    raise ValueError(f"unknown metal in '{words[2]}' or negative squares")
+                entry["squares"][metals] = entry["squares"].get(metals, 0.0) + squares
             else:
                 raise ValueError(f"cannot read '{kind}' with {len(words) - 1} fields")
         except (ValueError, IndexError) as error:
@@ -129,6 +129,15 @@ def read_tally(path):
             if not any(key[0] == side for key in entry["cuts"]):
                 raise WaveformError(f"{path}: no cuts on the {side} side of {name}")
     return paths
+
+
+def path_resistance(entry, temperature=METAL_TREF):
+    """Drawn metal of a path in ohms: each stack's squares over its layers in parallel."""
+    total = 0.0
+    for metals, squares in entry["squares"].items():
+        conductance = sum(METALS[metal]["thickness"] / resistivity(metal, temperature) for metal in metals)
+        total += squares / conductance
+    return total
 
 
 def conducting_perimeter(entry):

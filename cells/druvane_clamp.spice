@@ -1,5 +1,5 @@
 .subckt druvane_clamp pad vdd vss est_d1=1 est_d2=1 est_up=1 est_dn=1 est_anode=1 est_cathode=1
-+ est_pad=1 est_vss=1 est_n1=1 est_route=1 est_pt=1 est_nt=1 est_pw=1 route_cap=23.7f
++ est_pad=1 est_vss=1 est_n1=1 est_route=1 est_pt=1 est_nt=1 est_pw=1 route_cap=17.9f
 * each est_ scales one estimate for the recorded sweep and is 1 otherwise;
 * route_cap is the pad route's wiring at nominal capacitance (below)
 xcore pad_string pad_up pad_dn vdd vss n1 anode_string pt_core nt_core druvane_core
@@ -23,20 +23,23 @@ nscr anode_scr nt pt cathode_scr druvane_scr_device w=600 lac=1.0 dnw=90 rpw={7.
 * carriers' mobility, mu ~ T^-1.5 at the wells' doping, which tc1 and tc2
 * give within 3 % from -40 to 105 C about 27 C.
 .param tc1_si=5.0e-3 tc2_si=8.3e-6
-rpar_d1 pad_bus d1_metal {0.278*est_d1} tc1={tc1_si} tc2={tc2_si}
+* d1 168 um, d2 840 um, d_up 148 um and d_dn 145.6 um of drawn perimeter
+rpar_d1 pad_bus d1_metal {0.417*est_d1} tc1={tc1_si} tc2={tc2_si}
 rpar_d2 anode_string d2_metal {0.083*est_d2} tc1={tc1_si} tc2={tc2_si}
-rpar_up pad_bus up_metal {0.417*est_up} tc1={tc1_si} tc2={tc2_si}
-rpar_dn pad_bus dn_metal {0.449*est_dn} tc1={tc1_si} tc2={tc2_si}
+rpar_up pad_bus up_metal {0.473*est_up} tc1={tc1_si} tc2={tc2_si}
+rpar_dn pad_bus dn_metal {0.481*est_dn} tc1={tc1_si} tc2={tc2_si}
 
 * Drawn metal of each path inside the core, which the capacitance-only
-* extraction leaves out: both sides of the junction, from the tally of squares
-* that the layout script writes (build/gds/druvane_core.paths), each stack of
-* layers taken in parallel and the result set as met3 squares at 0.046 ohm,
-* so the kit's metal model gives its corner and temperature.
-rmet_d1 d1_metal pad_string sky130_fd_pr__res_generic_m3 w=10 l={10*1.3*est_d1}
-rmet_d2 d2_metal n1_route sky130_fd_pr__res_generic_m3 w=10 l={10*0.4*est_d2}
-rmet_up up_metal pad_up sky130_fd_pr__res_generic_m3 w=10 l={10*9.8*est_up}
-rmet_dn dn_metal pad_dn sky130_fd_pr__res_generic_m3 w=10 l={10*2.2*est_dn}
+* extraction leaves out, from the squares that the layout script tallies
+* beside the GDS (build/gds/druvane_core.paths): each stack's squares over
+* its layers in parallel, summed along the path, at 30 C d1 0.067, d2 0.163,
+* d_up 0.054 and d_dn 0.056 ohm. The li across each drawn tap's gap adds
+* about 0.03 ohm to d1, d_up and d_dn. Each total is set as met3 squares at
+* 0.046 ohm, so the kit's metal model gives it its corner and temperature.
+rmet_d1 d1_metal pad_string sky130_fd_pr__res_generic_m3 w=10 l={10*2.10*est_d1}
+rmet_d2 d2_metal n1_route sky130_fd_pr__res_generic_m3 w=10 l={10*3.53*est_d2}
+rmet_up up_metal pad_up sky130_fd_pr__res_generic_m3 w=10 l={10*1.82*est_up}
+rmet_dn dn_metal pad_dn sky130_fd_pr__res_generic_m3 w=10 l={10*1.87*est_dn}
 
 * scr stripes by the same silicon rule on the facing edge only, since current
 * leaves each stripe towards the other: 70 ohm um / 600 um
@@ -44,11 +47,13 @@ rpar_anode anode anode_scr {0.117*est_anode} tc1={tc1_si} tc2={tc2_si}
 rpar_cathode cathode_scr cathode {0.117*est_cathode} tc1={tc1_si} tc2={tc2_si}
 
 * Pad route from the bond pad to the core's pad ports, on met5 over the
-* diodes: 80 um long and 30 um wide, 2.7 squares at 0.0275 ohm (0.07 ohm,
-* 0.1 V at 1.33 A). Its wiring to the substrate from the same route, with the
-* kit's Magic coefficients for met5 (nominal 6.3 aF/um2 and 39 aF/um of
-* edge): 2400 um2 and 220 um of edge give 23.7 fF.
-rpar_pad pad pad_bus sky130_fd_pr__res_generic_m5 w=30 l={80*est_pad}
+* diodes: 80 um long and 20 um wide, 4 squares at 0.0275 ohm (0.11 ohm,
+* 0.15 V at 1.33 A, and 25 um2 of section against the 4.1 um2 that 150 K of
+* rise allows). Its wiring to the substrate from the same route, with the
+* kit's Magic coefficients for met5: nominal 6.3 aF/um2 and 39 aF/um of edge,
+* 1600 um2 and 200 um of edge, 17.9 fF (route_cap); at high capacitance 7.8
+* and 45, 21.5 fF.
+rpar_pad pad pad_bus sky130_fd_pr__res_generic_m5 w=20 l={80*est_pad}
 cwire_pad pad_bus vss {route_cap}
 
 * scr cathode to the vss bus, 80 um of met3 and met4 40 um wide in parallel

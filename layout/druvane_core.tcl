@@ -550,15 +550,16 @@ proc cut_count {layer width height} {
     return $count
 }
 
-# Squares of one layer in series along a path, each segment weighted by the
-# square of its share of the pulse. Stacked layers are listed apiece and
-# conduct in parallel.
-proc tally_squares {path layer squares} {
+# Squares of a stack of layers in series along a path, each segment weighted
+# by the square of its share of the pulse; the layers of one stack conduct in
+# parallel.
+proc tally_squares {path layers squares} {
+    set key [list $path [lsort $layers]]
     set sum $squares
-    if {[dict exists $::tally_squares $path $layer]} {
-        set sum [expr {$sum + [dict get $::tally_squares $path $layer]}]
+    if {[dict exists $::tally_squares $key]} {
+        set sum [expr {$sum + [dict get $::tally_squares $key]}]
     }
-    dict set ::tally_squares $path $layer $sum
+    dict set ::tally_squares $key $sum
 }
 
 # A metal run at its most loaded point: the share of the path's current
@@ -606,13 +607,9 @@ proc tally_write {file} {
             }
         }
     }
-    foreach path {d1 d2 d_up d_dn} {
-        foreach layer {met1 met2 met3 met4 met5} {
-            if {[dict exists $::tally_squares $path $layer]} {
-                puts $out [format "squares %s %s %.3f" $path $layer \
-                    [dict get $::tally_squares $path $layer]]
-            }
-        }
+    dict for {key squares} $::tally_squares {
+        lassign $key path layers
+        puts $out [format "squares %s %s %.3f" $path [join $layers ,] $squares]
     }
     close $out
 }
@@ -691,9 +688,7 @@ proc pad_plate {path x1 x2 top count} {
     jcut $path pad via4 [expr {$x1 + 0.12}] [expr {$bottom + 0.12}] [expr {$x2 - 0.12}] [expr {$top - 0.12}]
 
     # the pad route lands on met5 over the plate, met4 spreads it to the via3
-    set squares [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
-    tally_squares $path met4 $squares
-    tally_squares $path met5 $squares
+    tally_squares $path {met4 met5} [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
     return $bottom
 }
 
@@ -708,10 +703,7 @@ proc far_riser {path x1 x2 bottom count} {
     jcut $path far via4 [expr {$x1 + 0.12}] [expr {$bottom + 0.12}] [expr {$x2 - 0.12}] [expr {$top - 0.12}]
 
     # fan-out from the bus into the vias
-    set squares [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
-    foreach layer {met3 met4 met5} {
-        tally_squares $path $layer $squares
-    }
+    tally_squares $path {met3 met4 met5} [expr {($top - $bottom) / ($x2 - $x1) / 2.0}]
     return $top
 }
 
@@ -788,9 +780,7 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
     }
 
     # an inner finger takes half of each neighbour, one stripe's current
-    foreach layer {met1 met2} {
-        tally_squares $path $layer [expr {$length / $tap_metal / 3.0 / $stripes}]
-    }
+    tally_squares $path {met1 met2} [expr {$length / $tap_metal / 3.0 / $stripes}]
 
     # far bus
     set x1 [expr {-$edge}]
@@ -798,9 +788,7 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
     jrect metal1 $x1 $bus0 $x2 $bus1
     jrect metal2 $x1 $bus0 $x2 $bus1
     jcut $path far via1 [expr {$x1 + 0.1}] [expr {$bus0 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus1 - 0.1}]
-    foreach layer {met1 met2} {
-        tally_squares $path $layer [expr {$bus / ($x2 - $x1)}]
-    }
+    tally_squares $path {met1 met2} [expr {$bus / ($x2 - $x1)}]
 
     set zone [list $reach [expr {$length - $reach}]]
     return [dict create pitch $pitch right $right edge $edge zone $zone \
@@ -889,9 +877,7 @@ proc string_comb {x0 y0 nx ny} {
             diodes_cut d2 pad via1 [expr {$x - 0.13}] [expr {$y + 0.525}] [expr {$x + 0.13}] [expr {$y + $row - 0.625}]
         }
     }
-    foreach layer {met1 met2} {
-        tally_squares d2 $layer [expr {$ny * $row / 0.44 / 3.0 / $nx}]
-    }
+    tally_squares d2 {met1 met2} [expr {$ny * $row / 0.44 / 3.0 / $nx}]
 
     # tap fingers
     for {set k 0} {$k <= $nx} {incr k} {
@@ -902,9 +888,7 @@ proc string_comb {x0 y0 nx ny} {
         tally_run d2 tap_finger [format %.4f $share] 0.33 {metal1 metal2}
         diodes_cut d2 far via1 [expr {$x - 0.13}] [expr {$stripe_bottom + 0.38}] [expr {$x + 0.13}] [expr {$stripe_top - 0.1}]
     }
-    foreach layer {met1 met2} {
-        tally_squares d2 $layer [expr {$ny * $row / 0.33 / 3.0 / $nx}]
-    }
+    tally_squares d2 {met1 met2} [expr {$ny * $row / 0.33 / 3.0 / $nx}]
 
     # tap bus below the guard ring; the anode leaves it on met2
     set tap_bus [expr {$row_last + 0.38}]
@@ -933,7 +917,7 @@ proc draw_diodes {} {
     set d1_x 1.755
     set d1_y 6.7
     frame $d1_x $d1_y 0
-    set d1 [junction d1 pd2nw 12 10.0 0.56 0.96 2.4 1.5]
+    set d1 [junction d1 pd2nw 8 10.0 0.82 1.21 3.9 1.5]
     lassign [dict get $d1 x] x1 x2
     lassign [dict get $d1 bus] bus0 bus1
     set top [expr {[lindex [dict get $d1 zone] 1] + 0.3}]
@@ -979,7 +963,7 @@ proc draw_diodes {} {
     set dn_x 43.255
     set dn_y 2.555
     frame $dn_x $dn_y 1
-    set dn [junction d_dn pw2nd 8 9.4 0.82 1.21 3.9 3.0]
+    set dn [junction d_dn pw2nd 8 8.6 0.82 1.21 3.9 3.0]
     lassign [dict get $dn x] x1 x2
     lassign [dict get $dn bus] bus0 bus1
     set top [expr {[lindex [dict get $dn zone] 1] + 0.3}]
@@ -1004,7 +988,7 @@ proc draw_diodes {} {
     set up_x 42.755
     set up_y [expr {$ring_north + 0.55 + 1.525}]
     frame $up_x $up_y 1
-    set up [junction d_up pd2nw 8 10.0 0.82 1.21 3.9 3.0]
+    set up [junction d_up pd2nw 8 8.75 0.82 1.21 3.9 3.0]
     lassign [dict get $up x] x1 x2
     lassign [dict get $up bus] bus0 bus1
     set top [expr {[lindex [dict get $up zone] 1] + 0.3}]

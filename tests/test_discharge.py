@@ -155,6 +155,15 @@ def test_figures_need_the_corner_temperature(tmp_path, monkeypatch):
 
 # tally
 
+def test_path_resistance_takes_stacks_in_parallel():
+    # 2.5 squares of met5 at 27.5 mohm, and 4 squares of met1 beside met2,
+    # each 124 mohm, at 30 C
+    paths = robustness.read_tally(TALLY)
+
+    assert robustness.path_resistance(paths["d_dn"]) == pytest.approx(2.5 * 0.0275 + 4 * 0.062, rel=1e-6)
+    assert robustness.path_resistance(paths["d1"]) == 0.0
+
+
 @pytest.mark.parametrize("line, message", [
     ("cuts d1 pad via9 10", "cut layer"),
     ("cuts d1 side via1 10", "side"),

@@ -1,9 +1,9 @@
 .subckt druvane_rails pad_up pad_dn vdd vss
-* d_up split as in the string: 40 um2 and 168 um drawn, 3 units take
+* d_up split as in the string: 35 um2 and 148 um drawn, 3 units take
 * 34.68 um2 and 40.8 um; their collectors take pad current straight to vss
 xqup vss vdd pad_up sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=3
-xup pad_up vdd sky130_fd_pr__diode_pd2nw_05v5 area=5.32 perim=127.2 rs_int=0 mult=1 m=1
+xup pad_up vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.32 perim=107.2 rs_int=0 mult=1 m=1
 
 * ns mode path as drawn
-xdn vss pad_dn sky130_fd_pr__diode_pw2nd_05v5 area=37.6 perim=158.4 rs_int=0 mult=1 m=1
+xdn vss pad_dn sky130_fd_pr__diode_pw2nd_05v5 area=34.4 perim=145.6 rs_int=0 mult=1 m=1
 .ends druvane_rails

@@ -5,9 +5,9 @@
 * units' base to collector junctions stand for the wells' junctions to the
 * substrate, so the string's own well junctions are left out here.
 
-* d1: 60 um2 and 252 um drawn, 5 units take 57.8 um2 and 68 um
-xq1 vss n1 pad sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=5
-xd1 pad n1 sky130_fd_pr__diode_pd2nw_05v5 area=2.2 perim=184 rs_int=0 mult=1 m=1
+* d1: 40 um2 and 168 um drawn, 3 units take 34.68 um2 and 40.8 um
+xq1 vss n1 pad sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=3
+xd1 pad n1 sky130_fd_pr__diode_pd2nw_05v5 area=5.32 perim=127.2 rs_int=0 mult=1 m=1
 
 * d2: 200 um2 and 840 um drawn, 17 units take 196.5 um2 and 231.2 um
 xq2 vss anode n1 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=17
