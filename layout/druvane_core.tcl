@@ -757,7 +757,10 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
     # four stretches of met1 a stripe, each reach um long
     tally_squares $path met1 [expr {4 * pow($reach, 3) / (3 * 0.3 * $length * $length * $stripes)}]
 
-    # taps and their fingers
+    # taps and their fingers; beyond the last pad zone, where a finger carries
+    # most of its stripes' current, it takes met3 too, which keeps the hot
+    # corner's rise within 150 K
+    set root [expr {$length * 0.75 + $zone / 4.0 + 0.35}]
     for {set k 0} {$k <= $stripes} {incr k} {
         set x [expr {$k * $pitch}]
         set west [expr {$x - $edge}]
@@ -775,8 +778,11 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
         jrect locali $west 0.05 $east [expr {$length - 0.05}]
         jcut $path far mcon [expr {$x - $edge + 0.03}] 0.1 [expr {$x + $edge - 0.03}] [expr {$length - 0.1}]
         jcut $path far via1 [expr {$x - $edge + 0.03}] 0.1 [expr {$x + $edge - 0.03}] [expr {$length - 0.1}]
-        jrun $path tap_finger [format %.4f [expr {1.0 / $stripes}]] {metal1 metal2} \
+        jrun $path tap_finger [format %.4f [expr {$root / $length / $stripes}]] {metal1 metal2} \
             [expr {$x - $edge}] 0.04 [expr {$x + $edge}] $bus1
+        jrun $path tap_root [format %.4f [expr {1.0 / $stripes}]] {metal1 metal2 metal3} \
+            [expr {$x - $edge}] $root [expr {$x + $edge}] $bus0
+        jcut $path far via2 [expr {$x - $edge + 0.05}] [expr {$root + 0.05}] [expr {$x + $edge - 0.05}] [expr {$bus0 - 0.05}]
     }
 
     # an inner finger takes half of each neighbour, one stripe's current
@@ -885,7 +891,9 @@ proc string_comb {x0 y0 nx ny} {
         diodes_cut d2 far mcon [expr {$x - 0.085}] [expr {$stripe_bottom + 0.2}] [expr {$x + 0.085}] [expr {$row_last - 0.3}]
         diodes_rect metal1 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.14}] [expr {$x + 0.165}] $row_last
         diodes_rect metal2 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.28}] [expr {$x + 0.165}] $row_last
-        tally_run d2 tap_finger [format %.4f $share] 0.33 {metal1 metal2}
+        diodes_rect metal3 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.28}] [expr {$x + 0.165}] $row_last
+        diodes_cut d2 far via2 [expr {$x - 0.14}] [expr {$stripe_bottom + 0.33}] [expr {$x + 0.14}] [expr {$row_last - 0.05}]
+        tally_run d2 tap_finger [format %.4f $share] 0.33 {metal1 metal2 metal3}
         diodes_cut d2 far via1 [expr {$x - 0.13}] [expr {$stripe_bottom + 0.38}] [expr {$x + 0.13}] [expr {$stripe_top - 0.1}]
     }
     tally_squares d2 {met1 met2} [expr {$ny * $row / 0.33 / 3.0 / $nx}]

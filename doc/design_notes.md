@@ -248,3 +248,49 @@ T_STEP (1 ns), settles the pad by Newton steps inside a bisection bracket, and t
 takes 5 ps steps only over the first 50 ns, with the tester's inductor current updated exactly
 over each step so that the coarse steps of the tail stay stable. The run takes 2.5 s and the peak
 moved by 8 mV.
+
+## Paths sized for 1.33 A took the pad to 294 fF
+
+The first redraw of the diode paths for the whole discharge (d1 12 stripes, d_up 8 stripes of
+10 um, d_dn 8 stripes of 9.4 um, each pad side stacked to its own met5 plate over 140 via4)
+met every junction, metal and cut figure, but the pad capacitance on the nominal extraction was
+294 fF at ss_cold against 250 fF. The pad-net wiring was 139 fF at high capacitance, against the
+75 fF that the plan had allowed. The li over each stripe costs about 1.3 fF a stripe, and a plate
+that holds 134 via4 is about 350 um2, which together make most of it. Five layouts of the pad
+stacks (one or two columns, narrower stacks, a met1 shield, a wider tap gap, two zones a stripe)
+moved the wiring between 139 and 151 fF. The diodes were then cut to what the junction budget
+needs and no more: d1 to 8 stripes (160 um of long edges, 8.1 mA/um), d_up to 8 stripes of
+8.75 um (140 um, 9.5 mA/um) and d_dn to 8 stripes of 8.6 um (137.6 um, 9.7 mA/um), and the pad
+route estimate to 20 um of met5. The pad is 246 fF at ss_cold on the nominal extraction
+(`signoff sim`, pad_cap). d_up as 7 stripes of 10 um first ran its riser into the trigger
+block's met3 (DRC), because fewer stripes hold fewer via4 columns.
+
+## The 5.2 V target at ss_cold missed by 30 mV
+
+The plan aims the 2 kV peak at 5.2 V at ss_cold. The three layouts above read 5.201 V (d1 12
+stripes, pad 294 fF), 5.202 V (d1 8 stripes, pad 258 fF) and 5.229 V (the committed sizes, pad
+246 fF) on the extracted core with the drawn metal and the silicon's temperature coefficients in
+the estimates (`signoff sim`, hbm). The smaller d1 raises its spreading estimate from 0.278 to
+0.417 ohm, and the pad capacitance has no room for a larger one, so the target stays missed at
+5.23 V, 0.27 V under the limit.
+
+## NS run stalled on the tester's step
+
+hbm_ns stopped at 10 ps with "timestep too small" at pad_dn at tt and ss_cold, and ran at
+ff_hot. The tester's source stepped by -2 kV in 10 ps. The step now takes 100 ps in every hbm
+deck. The pad current rises with the tester's 1 ns L/R whatever the step, and the ps peak at
+ss_cold moved by 2 mV.
+
+## Inner nets named apart in the extracted core
+
+The device-voltage figure needs the voltage of every net that a core MOS touches. The schematic
+names the hold's timer xhold.tmr, and Magic's netlist names it xhold_tmr, so one deck could not
+probe both. `layout/sim_netlist.py` now renames each extracted block net to the schematic's
+hierarchical name while it sets rs_int=0, and the figure reads the core's devices from the cells
+that the run simulated, failing on a net that the record lacks.
+
+## Stacked squares counted in series
+
+The first tally of the drawn metal listed each layer's squares apart, so a finger of met1 and
+met2 would have been two resistors in series, and d2's metal read 0.52 ohm. The tally now lists
+each stack's squares with its layers, which conduct in parallel, and d2's metal is 0.16 ohm.
