@@ -718,7 +718,7 @@ proc far_riser {path x1 x2 bottom count} {
 # and are joined by li across the gap. The gap keeps the tap's metal 0.8 um
 # from the pad stack, which the kit's 1.35 um pitch cannot; the li's 0.3 to
 # 0.4 um to the tap's mcon cost 30 to 40 mV at the peak.
-proc junction {path kind stripes length tap_metal gap zone bus} {
+proc junction {path kind stripes length tap_metal gap zone bus {far_met3 1}} {
     set pitch [expr {1.52 + $gap}]
     set half [expr {$gap / 2.0}]
     set edge [expr {$tap_metal / 2.0}]
@@ -782,7 +782,14 @@ proc junction {path kind stripes length tap_metal gap zone bus} {
             [expr {$x - $edge}] 0.04 [expr {$x + $edge}] $bus1
         jrun $path tap_root [format %.4f [expr {1.0 / $stripes}]] {metal1 metal2 metal3} \
             [expr {$x - $edge}] $root [expr {$x + $edge}] $bus0
-        jcut $path far via2 [expr {$x - $edge + 0.05}] [expr {$root + 0.05}] [expr {$x + $edge - 0.05}] [expr {$bus0 - 0.05}]
+        # the root's via2 count as the path's cuts only where the far bus
+        # leaves on met3; on a met2 bus they sit beside the finger
+        set cut [list [expr {$x - $edge + 0.05}] [expr {$root + 0.05}] [expr {$x + $edge - 0.05}] [expr {$bus0 - 0.05}]]
+        if {$far_met3} {
+            jcut $path far via2 {*}$cut
+        } else {
+            jrect via2 {*}$cut
+        }
     }
 
     # an inner finger takes half of each neighbour, one stripe's current
@@ -892,7 +899,8 @@ proc string_comb {x0 y0 nx ny} {
         diodes_rect metal1 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.14}] [expr {$x + 0.165}] $row_last
         diodes_rect metal2 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.28}] [expr {$x + 0.165}] $row_last
         diodes_rect metal3 [expr {$x - 0.165}] [expr {$stripe_bottom + 0.28}] [expr {$x + 0.165}] $row_last
-        diodes_cut d2 far via2 [expr {$x - 0.14}] [expr {$stripe_bottom + 0.33}] [expr {$x + 0.14}] [expr {$row_last - 0.05}]
+        # beside the finger's met2, not in the path's series, so not tallied
+        diodes_rect via2 [expr {$x - 0.14}] [expr {$stripe_bottom + 0.33}] [expr {$x + 0.14}] [expr {$row_last - 0.05}]
         tally_run d2 tap_finger [format %.4f $share] 0.33 {metal1 metal2 metal3}
         diodes_cut d2 far via1 [expr {$x - 0.13}] [expr {$stripe_bottom + 0.38}] [expr {$x + 0.13}] [expr {$stripe_top - 0.1}]
     }
@@ -925,7 +933,7 @@ proc draw_diodes {} {
     set d1_x 1.755
     set d1_y 6.7
     frame $d1_x $d1_y 0
-    set d1 [junction d1 pd2nw 8 10.0 0.82 1.21 3.9 1.5]
+    set d1 [junction d1 pd2nw 8 10.0 0.82 1.21 3.9 1.5 0]
     lassign [dict get $d1 x] x1 x2
     lassign [dict get $d1 bus] bus0 bus1
     set top [expr {[lindex [dict get $d1 zone] 1] + 0.3}]

@@ -18,10 +18,14 @@ SIM_EXIT := || echo "signoff sim exited non-zero, see the log"
 
 recorded: rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
+# rail_second goes to hbm alone, since signoff sim refuses a parameter that
+# the turn_on deck does not use
 rail-sweep: $(SIMULATED)
 	mkdir -p $(RECORDED)
-	$(RECORDED_SIM) runs/recorded.toml hbm turn_on --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
+	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
 		--at rail_second=0 --out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
+	$(RECORDED_SIM) runs/recorded.toml turn_on --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
+		--out $(RECORDED)/rail-sweep-turn-on >> $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
 	$(TABLE) $(RECORDED)/rail-sweep.log hbm peak_pad_v scr_ma tail_peak_v hold_us --count 42 \
 		--runs $(RECORDED)/rail-sweep
 	$(TABLE) $(RECORDED)/rail-sweep.log hbm d_up_peak_ma d_up_i2t_a2us d_up_ma_per_um d_up_rise_k d_up_ma_per_cut \
