@@ -6,7 +6,9 @@ added four more (10 to 13). The first circuit was then reviewed as built, with i
 (14 to 21), and the revised plan was reviewed once more (22 to 26) and run with stand-ins (27 to
 30). The drawn core was reviewed with its extraction (31 to 37), and the figures of rows 1, 27 and
 31 to 37 come from the extracted core where they say so. The real-number model was reviewed with
-its bench (38 to 40). Each finding is held to a test or a recorded run. Figures quoted here come from the
+its bench (38 to 40). The drawn core was reviewed again against every zap mode and the whole
+1.33 A (41 to 45, 47, 54 and 55); rows 46 and 48 to 53 belong to the rail clamp and the model's
+next revision, which are listed in ``signoff/pending``. Each finding is held to a test or a recorded run. Figures quoted here come from the
 schematic with the SCR model and the estimates of ``druvane_clamp``, at the corner named, from
 the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
 ``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
@@ -313,4 +315,72 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        transistors, and the model's peak row fails at every corner.
      - ``tests/faults/sink_width_typo.patch`` in ``signoff/druvane_pnp.toml``, row
        model_peak_pad
-
+   * - 41
+     - d_up was drawn for 100 mA, yet it carries 0.64 A in the PS case at ss_cold, 1.33 A with
+       5 nF on VDD, and all 1.33 A on a powered chip and in PD mode, on combs of metal 1 alone.
+     - blocking
+     - d_up is 8 stripes of 8.75 um, 140 um of long edges (9.5 mA/um at 1.33 A), each stripe
+       fed from a met4 and met5 plate of 140 via4 through two zones of stacked cuts, each tap on
+       met1 and met2 with met3 at its root, and a riser of 140 via4 into the vdd bus. hbm prints
+       its figures again with 5 nF on VDD, and hbm_pd and hbm_powered load it whole.
+     - rows junction, metal and cuts of d_up in hbm_pd, hbm_powered and hbm at 5 nF
+   * - 42
+     - d1's fingers dropped to metal 1 alone at 145 to 157 mA per um, about 260 to 460 K of
+       adiabatic rise at 2 kV.
+     - serious
+     - d1's taps (n1) carry met1 and met2 fingers with met3 at their roots, the pad side rises
+       to its own plate, and every metal run of every path is held to 150 K from the corner's
+       temperature with the kit's temperature coefficients (137 K at ff_hot at most). Levels
+       above 2 kV print their rise in the recorded level scan.
+     - rows metal of every path; ``make level-scan``
+   * - 43
+     - d_dn carried a whole NS discharge at 26.7 mA per um of its 50 um junction, with 18 to
+       23 mA per via.
+     - blocking
+     - d_dn is 8 stripes of 8.6 um, 137.6 um of long edges (9.7 mA/um at 1.34 A), with at least
+       140 cuts on every cut layer of both sides. The pad capacitance allowed no more than the
+       budget needs.
+     - row peak_pad_ns and the rows of d_dn in hbm_ns; ``tests/faults/dn_via2_one_row.patch``,
+       caught by cuts_d_dn
+   * - 44
+     - The pad capacitance row was easier than silicon: one nominal extraction at every corner,
+       and a pad route estimate that did not match its own resistance estimate.
+     - serious
+     - The pad route is one stated route (80 um of met5, 20 um wide) that gives both its
+       resistance and its capacitance. The core is also extracted in Magic's high-capacitance
+       style and judged at ss_cold in its own configuration: 263.5 fF against 250 fF after three
+       recorded attempts, listed out of reach. The locked row reads 248.4 fF on the nominal
+       extraction.
+     - row pad_cap; row pad_cap_hrhc in ``signoff/druvane_hrhc.toml``
+   * - 45
+     - The drawn metal's resistance was in no row, since the extraction is capacitance only.
+     - serious
+     - Each path's estimate in ``druvane_clamp`` carries the drawn metal from the layout's tally
+       as the kit's met3 model, and the silicon's spreading with the mobility's temperature law,
+       so the hot corner is judged at its own ohms.
+     - every hbm row; ``make estimate-sweep``
+   * - 47
+     - A fast pulse can charge the floating VDD through d_up past the core's gate rating.
+     - serious
+     - Every hbm deck prints the largest gate-source, gate-drain and drain-source voltage of any
+       core MOS, held to 5.5 V. Without a rail clamp the 1 ns pulse reaches about 4.3 V at
+       ss_cold; the rail clamp that bounds it for faster events is listed as not built.
+     - rows device_voltage of hbm, hbm_fast, hbm_ns, hbm_pd and hbm_powered
+   * - 54
+     - The pad-capacitance budget mixed two configurations, and the PNP configuration's pad row
+       checked no wiring.
+     - serious
+     - The budget is taken from one extraction: at high capacitance the core's pad nets carry
+       about 126 fF against 75 fF, the devices about 116 fF against 125 fF, and the route
+       21.5 fF against 40 fF. The PNP configuration carries the drawn core's pad-net wiring from
+       the high-capacitance extraction as stated capacitors.
+     - row pad_cap in both configurations
+   * - 55
+     - The junction budget was derated the wrong way, and a diode at 12.7 mA per um of drawn
+       perimeter would have passed.
+     - serious
+     - The budget is 10 mA per um of conducting perimeter, the long edges that face a tap. The
+       datasheet gives each diode's HBM level at that figure and at half of it. No source for
+       the figure was read here, so it stands as the design's budget, listed in
+       ``signoff/pending``.
+     - rows junction of every path

@@ -760,7 +760,7 @@ proc junction {path kind stripes length tap_metal gap zone bus {far_met3 1}} {
     # taps and their fingers; beyond the last pad zone, where a finger carries
     # most of its stripes' current, it takes met3 too, which keeps the hot
     # corner's rise within 150 K
-    set root [expr {$length * 0.75 + $zone / 4.0 + 0.35}]
+    set root [expr {$length * 0.75 + $zone / 4.0 + 0.45}]
     for {set k 0} {$k <= $stripes} {incr k} {
         set x [expr {$k * $pitch}]
         set west [expr {$x - $edge}]
@@ -936,7 +936,7 @@ proc draw_diodes {} {
     set d1 [junction d1 pd2nw 8 10.0 0.82 1.21 3.9 1.5 0]
     lassign [dict get $d1 x] x1 x2
     lassign [dict get $d1 bus] bus0 bus1
-    set top [expr {[lindex [dict get $d1 zone] 1] + 0.3}]
+    set top [expr {[lindex [dict get $d1 zone] 1] + 0.1}]
     set bottom [pad_plate d1 $x1 $x2 $top 140]
     jlabel pad_string metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
 
@@ -982,7 +982,7 @@ proc draw_diodes {} {
     set dn [junction d_dn pw2nd 8 8.6 0.82 1.21 3.9 3.0]
     lassign [dict get $dn x] x1 x2
     lassign [dict get $dn bus] bus0 bus1
-    set top [expr {[lindex [dict get $dn zone] 1] + 0.3}]
+    set top [expr {[lindex [dict get $dn zone] 1] + 0.1}]
     set bottom [pad_plate d_dn $x1 $x2 $top 140]
     jlabel pad_dn metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
     jrect metal3 $x1 $bus0 $x2 $bus1
@@ -1007,7 +1007,7 @@ proc draw_diodes {} {
     set up [junction d_up pd2nw 8 8.75 0.82 1.21 3.9 3.0]
     lassign [dict get $up x] x1 x2
     lassign [dict get $up bus] bus0 bus1
-    set top [expr {[lindex [dict get $up zone] 1] + 0.3}]
+    set top [expr {[lindex [dict get $up zone] 1] + 0.1}]
     set bottom [pad_plate d_up $x1 $x2 $top 140]
     jlabel pad_up metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
     jrect metal3 $x1 $bus0 $x2 $bus1

@@ -9,8 +9,8 @@ xdn vss pad_dn sky130_fd_pr__diode_pw2nd_05v5 area=34.4 perim=145.6 rs_int=0 mul
 
 * wiring of the drawn core's pad_up and pad_dn, from its high-capacitance
 * extraction, which this schematic core lacks
-cwire_up pad_up vdd 36.5f
+cwire_up pad_up vdd 36.7f
 cwire_up_vss pad_up vss 2.9f
-cwire_dn pad_dn vss 37.3f
+cwire_dn pad_dn vss 37.5f
 cwire_dn_vdd pad_dn vdd 1.5f
 .ends druvane_rails

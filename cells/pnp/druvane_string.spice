@@ -14,7 +14,7 @@ xq2 vss anode n1 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1 m=17
 xd2 n1 anode sky130_fd_pr__diode_pd2nw_05v5 area=3.48 perim=608.8 rs_int=0 mult=1 m=1
 
 * wiring of the drawn core's pad_string, from its high-capacitance
-* extraction, which this schematic core lacks: 38.2 fF to n1, 5.4 fF to vss
-cwire_string pad n1 38.2f
-cwire_string_vss pad vss 5.4f
+* extraction, which this schematic core lacks: 38.5 fF to n1, 5.3 fF to vss
+cwire_string pad n1 38.5f
+cwire_string_vss pad vss 5.3f
 .ends druvane_string

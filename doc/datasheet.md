@@ -1,13 +1,17 @@
 # Druvane datasheet
 
-Druvane protects a 1.8 V SerDes pad against positive discharges to VSS (PS mode). A
-double-triggered SCR, 600 um wide, carries the discharge in series with two P+/N-well diodes. An
-RC detector between VDD and VSS fires a three-stage driver on a fast rail edge. The driver turns
-on a 240 um PMOS that pushes current into the SCR's P-well and a 600 um NMOS that pulls current
-out of its N-well. A hold keeps the detector's output low for 2.4 to 2.8 us after a firing, and a
-96 um NMOS ties the P-well to VSS whenever the trigger is off. In PS mode VDD floats, and the pad
-charges it through the pad-to-VDD diode, while a 20 Mohm bleed empties the rail between
-discharges. NS mode is clamped by the N+/P-well diode from VSS to the pad.
+Druvane protects a 1.8 V SerDes pad against discharges in three of the four zap modes: positive
+to VSS (PS), negative to VSS (NS) and positive to VDD (PD), and against a discharge into a
+powered chip. A double-triggered SCR, 600 um wide, carries a PS discharge in series with two
+P+/N-well diodes. An RC detector between VDD and VSS fires a three-stage driver on a fast rail
+edge. The driver turns on a 240 um PMOS that pushes current into the SCR's P-well and a 600 um
+NMOS that pulls current out of its N-well. A hold keeps the detector's output low for 2.4 to
+2.9 us after a firing, and a 96 um NMOS ties the P-well to VSS whenever the trigger is off. In
+PS mode VDD floats, and the pad charges it through the pad-to-VDD diode d_up, while a 20 Mohm
+bleed empties the rail between discharges. NS mode is carried by the N+/P-well diode d_dn from
+VSS to the pad, and PD mode and the powered chip by d_up. Every one of these paths is sized for
+the whole 1.33 A of a 2 kV discharge. ND mode (negative to VDD) has no path yet: its rail clamp
+is listed in `signoff/pending`.
 
 ```
            +------------------ d_up (P+/N-well) ------------------ vdd
@@ -41,22 +45,26 @@ from the values of `signoff run` on `signoff/druvane.toml` (tt, ss_cold and ff_h
 | vdd | I/O supply, 1.62 to 1.98 V, floating in PS mode |
 | vss | ground; the SCR cathode and the substrate |
 
-The core (`druvane_core`) is drawn as one cell of 685.3 x 52.3 um, long and low so that it runs
-beside the 600 um SCR. The SCR faces its north edge and the pad its south edge. Positions are in
-um from the core's lower-left corner. The clamp joins pad_string, pad_up and pad_dn to the pad,
-each through its own spreading estimate.
+The core (`druvane_core`) is drawn as one cell of 685.4 x 54.2 um, long and low so that it runs
+beside the 600 um SCR. The SCR faces its north edge. Each diode's pad side rises to its own met5
+plate over the diode, which the pad route on met5 reaches from above, and the clamp joins the
+three to the pad through each path's estimate. Positions are the label's, in um from the core's
+lower-left corner.
 
-| port | edge | layer | position (um) |
+| port | layer | label at (um) | description |
 |---|---|---|---|
-| pad_string | south | met3 | x 0 to 20 |
-| pad_up | south | met3 | x 43.1 to 52 |
-| pad_dn | south | met3 | x 54 to 66 |
-| n1 | west | met3 | y 11.7 to 13.3 |
-| anode | north | met3, met4 above | x 0 to 30.6 |
-| pt | north | met2 | x 74 to 126 |
-| nt | north | met2 | x 129 to 210.2 |
-| vdd | east | met5 | y 13 to 23 |
-| vss | east | met5 | y 2 to 10 |
+| pad_string | met5 | 3.4, 1.3 | plate over d1, 22.7 um wide |
+| pad_up | met5 | 36.8, 30.0 | plate over d_up |
+| pad_dn | met5 | 37.2, 4.2 | plate over d_dn |
+| n1 | met2 | 1.6, 17.8 | between d1 and d2 |
+| anode | met3 | 16.8, 52.1 | north edge, to the SCR's anode |
+| pt | met2 | 100, 51.8 | north edge, to the SCR's P-well tap |
+| nt | met2 | 169.6, 51.8 | north edge, to the SCR's N-well tap |
+| vdd | met5 | 684.8, 18.0 | east edge of the vdd bus, which runs from d_up's riser east along the core |
+| vss | met5 | 684.8, 6.0 | east edge of the vss bus, which runs from d_dn's riser east along the core |
+
+d_up's and d_dn's currents leave the core on the vdd and vss met5 buses just east of the diodes,
+so the chip's supply grid must strap the buses there.
 
 ## Operating conditions
 
@@ -66,6 +74,8 @@ each through its own spreading estimate.
 | temperature | -40 to 105 C |
 | capacitance on VDD | at least 100 pF and at most 5 nF |
 | time between discharges | at least 10 ms, so the bleed empties the rail |
+| HBM level, every path within its robustness budget | 2 kV |
+| pad route from the bond pad to the core | met5, at most 80 um long and at least 20 um wide |
 
 Every PS-mode row is signed off with 100 pF on VDD, the least rail load that the chip must
 provide. The recorded rail-load sweep (`make rail-sweep`, extracted core, plot under Discharge)
@@ -75,6 +85,13 @@ the turn-on step's 50 ohm that the detector does not fire at tt and ss_cold, and
 sits at 4.4 V under a held 5 V step.
 
 ## Results
+
+Sign-off simulates one extraction of the core, Magic's nominal style, at every corner, so a
+corner's cap = "high" reaches the kit's devices but not the extracted wiring. The core is also
+extracted in Magic's high-capacitance style, ngspice(hrhc), and `signoff/druvane_hrhc.toml`
+simulates the pad capacitance on that netlist at ss_cold (row pad capacitance, high-capacitance
+extraction). The robustness rows name the mode that loads each path most. Their figures divide
+by what the layout script drew, from its tally (`build/gds/druvane_core.paths`).
 
 <!-- results: generated by make results (doc/results.py) from the sign-off's values; edit the generator, not this table -->
 | row | limit | tt | ss_cold | ff_hot | with the PNPs, worst | netlist |
@@ -165,6 +182,61 @@ and the trigger current at the holding point is printed beside it (hold_trigger_
 ![Turn-on step at tt](plots/turn_on_tt.png)
 
 ![HBM peak against the rail load](plots/rail_sweep.png)
+
+## Zap modes
+
+Every HBM deck uses the same tester: 100 pF discharged through 1.5 kohm and 1.5 uH (0.7 uH for
+the 1 ns rise), charged so that 1.33 A peaks in the pad. The floating supply carries 100 pF,
+and the powered chip holds VDD at 1.98 V through 0.5 ohm with 1 nF. Each deck prints the pad's
+peak, each path's peak current and I2t, and the largest gate-source, gate-drain and drain-source
+voltage of any MOS in the core, which the g5v0d10v5 devices' 5.5 V rating bounds. The table
+gives the peak and that voltage at tt, ss_cold and ff_hot (`signoff run signoff/druvane.toml`,
+extracted core).
+
+<!-- modes: generated by make results (doc/results.py) from the sign-off's values; edit the generator, not this table -->
+<!-- modes: end -->
+
+In NS mode d_dn conducts forward from VSS and the pad sits about 1.7 to 2.1 V below it. In PD
+mode and on the powered chip d_up conducts into VDD, and on the powered chip VDD itself rises
+through the supply's 0.5 ohm. The detector does not fire on the powered chip, so the SCR takes
+no part there.
+
+## Robustness
+
+Every path is held to three budgets at 2 kV, each in the mode that loads it most:
+
+| item | budget | how it is figured |
+|---|---|---|
+| junction | at most 10 mA per um | peak current over the stripes' long edges that face a tap, ends left out |
+| metal run | at most 150 K of adiabatic rise | I2t of the run's share of the current, its drawn cross-section, the kit's sheet resistance and temperature coefficients (generic metal models, referred to 30 C), layer thickness from the Magic technology file, 2.43 J/(cm3 K) for aluminium, starting from the corner's temperature |
+| via and contact | at most 10 mA per cut | peak current over the fewest cuts of any cut layer in the path's series, on either side of the junction |
+
+The junction and cut figures are the design's budget. No published pulsed rating of SKY130's
+junctions and cuts was read here, so neither is cited yet (`signoff/pending`). The metal's rise
+is adiabatic, each stacked layer heating on its own, and ignores the heat that the oxide takes
+during the discharge, so it errs high. The SCR is a compact model and not drawn, so only its
+current and I2t are printed.
+
+The table gives each path at its worst corner, and the HBM level at which its junction reaches
+the budget and half of it, scaled from 2 kV by the peak current (`signoff run
+signoff/druvane.toml`, extracted core).
+
+<!-- paths: generated by make results (doc/results.py) from the sign-off's values; edit the generator, not this table -->
+<!-- paths: end -->
+
+The junction figures sit close to the budget by design: every extra um of stripe adds about
+0.45 fF (d_up, d1) or 0.3 fF (d_dn) to the pad, which sits 1.6 fF under its 250 fF limit at
+ss_cold. Above 2 kV the recorded level scan (`make level-scan`) prints each level's figures
+and claims nothing beyond them.
+
+The discharge path's resistance is estimated beside each instance of `druvane_clamp`, because
+the extraction is capacitance only. Each diode carries its silicon's spreading, 70 ohm um over
+its drawn perimeter, with the carriers' mobility law (tc1 5.0e-3, tc2 8.3e-6 about 27 C), and
+its drawn metal from the layout's tally as the kit's met3 model, which follows the corner's
+sheet resistance and the metal's temperature coefficient. At 30 C the drawn metal is 0.067 ohm
+on d1, 0.163 ohm on d2, 0.054 ohm on d_up and 0.056 ohm on d_dn, and the li across each tap's
+gap adds about 0.03 ohm on d1, d_up and d_dn. The pad route is 80 um of met5, 20 um wide:
+0.11 ohm, and 17.9 fF at nominal and 21.5 fF at high capacitance, from the same route.
 
 ## Real-number model
 
@@ -277,18 +349,24 @@ figures above).
 
 ## Layout
 
-From west to east the core holds the diodes (d1 and d2 in their own N-wells, d_up and d_dn
-beside them, each well in a P+ ring on VSS), the trigger devices (source, tie and sink, each in
+From west to east the core holds the diodes, the trigger devices (source, tie and sink, each in
 its own ring, with an N-well ring on VDD between the PMOS and the NMOS), the detector, hold and
-driver, and the bleed as one serpentine of 470 poly bars. The trigger row lies along the SCR
-edge, so pt and nt leave straight north. VDD and VSS run east-west on met5 above the trigger row,
-the control block and the bleed. The detector's first inverter and the hold's timer devices sit
-side by side in the same orientation, and the timer's two capacitor units beside the
-detector's own. The GDS is drawn by `make gds` with the kit's device generators and checked by
-`signoff run signoff/druvane_core.toml` (DRC in KLayout and Magic, LVS, and the core's own row
-on its firing current). Density and antenna rules are not run. The core's area is 35871 um2,
-about half of it the bleed, and its extracted wiring capacitance 1.8 pF, 1.45 pF of it to the
-supply nets. `make layout-plot` draws the two pictures below from the GDS.
+driver, and the bleed as one serpentine of 470 poly bars. d1 lies at the south-west corner with
+d2 above it, and d_dn and d_up east of them. d1, d_up and d_dn are drawn stripe by stripe: every
+0.5 um stripe lies between two taps, and the taps' metal keeps 0.8 um from the stripe's stack.
+Each stripe takes the pad from above through two zones of stacked cuts (via1 to via3) into a
+met4 and met5 plate that holds at least 140 via4, and each tap carries the far side on a finger
+of met1 and met2, with met3 added beyond the last zone, into a bus. d_up's and d_dn's buses rise
+to met5 through a riser of at least 140 via4 and join the vdd and vss buses, which run east
+along the core. d2 is the kit's generated comb, with met3 on its anode fingers. The trigger row
+lies along the SCR edge, so pt and nt leave straight north. The GDS is drawn by `make gds` with
+the kit's device generators, checked by `signoff run signoff/druvane_core.toml` (DRC in KLayout
+and Magic, LVS, and the core's own row on its firing current) and extracted twice by `make
+build`, in Magic's nominal style for sign-off and in its high-capacitance style for the
+pad_cap_hrhc row. Density and antenna rules are not run. The layout script also writes the
+paths' tally beside the GDS, a line for each junction, cut array, metal run and stack of squares
+that it draws, which the robustness rows read. `make layout-plot` draws the two pictures below
+from the GDS.
 
 ![The drawn core](plots/layout.png)
 
@@ -312,13 +390,18 @@ the clamp's geometry the untriggered ramp latches at 7.2 to 8.7 V against 10 V o
 operating point of an SCR held at 2 V lands on a conducting solution at -40 C and 105 C, and the
 switching ramp ends below the holding current at -40 C and 27 C.
 
-The diode combs are drawn for low capacitance, not for metal current. During the 1.33 A pulse
-the string's finger roots carry 84 to 157 mA per um of metal 1 width, and d_dn's plate 169 mA
-per um in NS mode. The kit gives only DC current limits, so these figures must be checked
-against the fab's pulsed data before tape-out. The extraction is capacitance only, so the
-discharge path's ohms remain the estimates of `druvane_clamp`.
+The paths meet their robustness budgets at 2 kV with little margin, because the pad
+capacitance leaves none: the locked pad_cap row reads 248.4 fF at ss_cold against 250 fF, and on
+the high-capacitance extraction the pad reads 263.5 fF, which is listed in `signoff/pending`
+after three recorded attempts. The 2 kV peak at ss_cold is 5.23 V, 30 mV above the 5.2 V that
+the design aimed at. The junction and cut budgets are not yet backed by a cited source.
+
+ND mode (negative to VDD, VSS floating) has no path: VSS follows the pad down through d_dn, and
+the core sees the whole discharge. The rail clamp that carries it is listed in
+`signoff/pending` and is not built.
 
 The vertical PNPs under the P+/N-well diodes are missing from the kit's diode models, so they are
 judged in their own configuration, on the core's schematic, whose column the results table
-gives. The plots are made by `make plots` (`doc/plots/plot.py`)
+gives. That schematic has no wiring, so its pad carries the drawn core's pad-net wiring as
+stated capacitors taken from the high-capacitance extraction (`cells/pnp`). The plots are made by `make plots` (`doc/plots/plot.py`)
 from the runs named in their titles.
