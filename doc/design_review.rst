@@ -340,7 +340,7 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - d_dn is 8 stripes of 8.6 um, 137.6 um of long edges (9.7 mA/um at 1.34 A), with at least
        140 cuts on every cut layer of both sides. The pad capacitance allowed no more than the
        budget needs.
-     - row peak_pad_ns and the rows of d_dn in hbm_ns; ``tests/faults/dn_via2_one_row.patch``,
+     - row peak_pad_ns and the rows of d_dn in hbm_ns; ``tests/faults/rail_via2_one_row.patch``,
        caught by cuts_d_dn
    * - 44
      - The pad capacitance row was easier than silicon: one nominal extraction at every corner,

@@ -808,6 +808,23 @@ proc junction {path kind stripes length tap_metal gap zone bus {far_met3 1}} {
         bus [list $bus0 $bus1] x [list $x1 $x2]]
 }
 
+# A rail diode's pad plate over its zones, its far bus lifted to met3 and its
+# riser into the supply's met5, each labelled; returns the plate's bottom
+# edge and the riser's top edge
+proc supply_path {path junction pad_label supply_label} {
+    lassign [dict get $junction x] x1 x2
+    lassign [dict get $junction bus] bus0 bus1
+    set top [expr {[lindex [dict get $junction zone] 1] + 0.1}]
+    set bottom [pad_plate $path $x1 $x2 $top 140]
+    jlabel $pad_label metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
+    jrect metal3 $x1 $bus0 $x2 $bus1
+    jcut $path far via2 [expr {$x1 + 0.1}] [expr {$bus0 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus1 - 0.1}]
+    tally_squares $path met3 [expr {($bus1 - $bus0) / ($x2 - $x1)}]
+    set riser [far_riser $path $x1 $x2 $bus1 140]
+    jlabel $supply_label metal5 [expr {$x1 + 1.0}] [expr {$riser - 2.0}] [expr {$x2 - 1.0}] [expr {$riser - 1.0}]
+    return [list $bottom $riser]
+}
+
 # Places a generated device with its lower-left corner at (x, y)
 proc diodes_place {name device parameters x y} {
     box 0um 0um 0um 0um
@@ -926,10 +943,10 @@ proc draw_diodes {} {
     load core_diodes
 
     # d1, n1 north into d2
-    # 1.334 A on 240 um of long edges is 5.6 mA/um. Zones of 2 x 3 cuts give
-    # 144 via1 to via3 and the plate 19 x 8 via4. A tap finger takes 111 mA
-    # on 0.56 um of met1 and met2 (3.6 um2/A), a stripe's met1 21 mA beyond
-    # its zones (5.1 um2/A).
+    # 1.334 A on 160 um of long edges is 8.3 mA/um. Zones of 2 x 5 cuts give
+    # 160 via1 to via3 and the plate 14 x 10 via4. A tap finger takes 167 mA
+    # on 0.82 um of met1 and met2, with met3 at its root, and a stripe's met1
+    # 25 mA beyond its zones (4.1 um2/A).
     set d1_x 1.755
     set d1_y 6.7
     frame $d1_x $d1_y 0
@@ -972,24 +989,17 @@ proc draw_diodes {} {
     jlabel anode metal3 $anode_x1 51.845 $anode_x2 52.345
 
     # d_dn, vss east to the core's vss bus
-    # 1.334 A on 150.4 um of long edges is 8.9 mA/um. Zones of 2 x 5 cuts
+    # 1.334 A on 137.6 um of long edges is 9.7 mA/um. Zones of 2 x 5 cuts
     # give 160 via1 to via3, plate and riser 14 x 10 via4 each. A tap finger
-    # takes 167 mA on 0.82 um of met1 and met2 (3.5 um2/A), a stripe's met1
-    # 24 mA beyond its zones (4.4 um2/A).
+    # takes 167 mA on 0.82 um of met1 and met2, with met3 at its root, and a
+    # stripe's met1 24 mA beyond its zones (4.4 um2/A).
     set dn_x 43.255
     set dn_y 2.555
     frame $dn_x $dn_y 1
     set dn [junction d_dn pw2nd 8 8.6 0.82 1.21 3.9 3.0]
     lassign [dict get $dn x] x1 x2
     lassign [dict get $dn bus] bus0 bus1
-    set top [expr {[lindex [dict get $dn zone] 1] + 0.1}]
-    set bottom [pad_plate d_dn $x1 $x2 $top 140]
-    jlabel pad_dn metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
-    jrect metal3 $x1 $bus0 $x2 $bus1
-    jcut d_dn far via2 [expr {$x1 + 0.1}] [expr {$bus0 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus1 - 0.1}]
-    tally_squares d_dn met3 [expr {($bus1 - $bus0) / ($x2 - $x1)}]
-    set riser [far_riser d_dn $x1 $x2 $bus1 140]
-    jlabel vss metal5 [expr {$x1 + 1.0}] [expr {$riser - 2.0}] [expr {$x2 - 1.0}] [expr {$riser - 1.0}]
+    lassign [supply_path d_dn $dn pad_dn vss] bottom riser
     set ::vss_riser [list [expr {$dn_x + $bus0}] [expr {$dn_y + $x1}] [expr {$dn_x + $riser}] [expr {$dn_y + $x2}]]
 
     # n-well ring on vdd, 1.5 um out from the pad plate
@@ -999,7 +1009,7 @@ proc draw_diodes {} {
     set strap [list [expr {$dn_x + $bus0 + 0.3}] [expr {$dn_x + $bus1 - 0.3}]]
 
     # d_up, vdd east, its plate 1.5 um clear of the ring of d_dn
-    # 1.334 A on 160 um of long edges is 8.3 mA/um. Cuts and fingers as in
+    # 1.334 A on 140 um of long edges is 9.5 mA/um. Cuts and fingers as in
     # d_dn; a stripe's met1 carries 25 mA beyond its zones (4.2 um2/A).
     set up_x 42.755
     set up_y [expr {$ring_north + 0.55 + 1.525}]
@@ -1007,14 +1017,7 @@ proc draw_diodes {} {
     set up [junction d_up pd2nw 8 8.75 0.82 1.21 3.9 3.0]
     lassign [dict get $up x] x1 x2
     lassign [dict get $up bus] bus0 bus1
-    set top [expr {[lindex [dict get $up zone] 1] + 0.1}]
-    set bottom [pad_plate d_up $x1 $x2 $top 140]
-    jlabel pad_up metal5 [expr {$x1 + 1.0}] [expr {$bottom + 1.0}] [expr {$x1 + 3.0}] [expr {$bottom + 3.0}]
-    jrect metal3 $x1 $bus0 $x2 $bus1
-    jcut d_up far via2 [expr {$x1 + 0.1}] [expr {$bus0 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus1 - 0.1}]
-    tally_squares d_up met3 [expr {($bus1 - $bus0) / ($x2 - $x1)}]
-    set riser [far_riser d_up $x1 $x2 $bus1 140]
-    jlabel vdd metal5 [expr {$x1 + 1.0}] [expr {$riser - 2.0}] [expr {$x2 - 1.0}] [expr {$riser - 1.0}]
+    lassign [supply_path d_up $up pad_up vdd] bottom riser
     set ::vdd_riser [list [expr {$up_x + $bus0}] [expr {$up_y + $x1}] [expr {$up_x + $riser}] [expr {$up_y + $x2}]]
 
     # The well of d_up reaches down into the ring of d_dn and merges with it,

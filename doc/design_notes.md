@@ -294,3 +294,20 @@ that the run simulated, failing on a net that the record lacks.
 The first tally of the drawn metal listed each layer's squares apart, so a finger of met1 and
 met2 would have been two resistors in series, and d2's metal read 0.52 ohm. The tally now lists
 each stack's squares with its layers, which conduct in parallel, and d2's metal is 0.16 ohm.
+
+## Metal rise at the hot corner
+
+The redrawn paths had been sized at 3.5 um2 of metal per ampere, which keeps the adiabatic rise
+near 110 K from room temperature. The rows start from the corner's temperature with the kit's
+temperature coefficients, and at ff_hot (105 C) the tap fingers of d_up and d_dn rose 174 K and
+d2's anode fingers 152 K. The taps now take met3 beyond the last pad zone, where a finger
+carries most of its stripes' current, and d2's anode fingers take met3 along their length. The
+highest rise at ff_hot is 142 K (d_dn, hbm_ns, `signoff sim`). The met3 roots first started
+0.05 um past the pad plates' edge and added 2.8 fF to the pad; the plates now stop at the last
+zone's via3 and the roots start 0.35 um past them.
+
+## Cuts beside a path counted in its series
+
+The tally counted the via2 that join the tap roots' met3 to their met2 as cuts of d1's far side,
+although d1's n1 leaves on met2 and its current need not cross them, and cuts_d1 failed at
+17.9 mA per cut. Cuts that only join a parallel layer are now drawn without a tally entry.
