@@ -283,6 +283,7 @@ BENCHES = {
     "hbm_pd": (no_figures, "refused"),
     "hbm_powered": (no_figures, "refused"),
     "hbm_estimates": (hbm_recorded, "refused"),
+    "hbm_sweep": (hbm, "refused"),
     "hbm_second": (hbm_second, "required"),
     "hbm_second_close": (hbm_second, "required"),
     "turn_on": (turn_on, "required"),
@@ -295,11 +296,12 @@ BENCHES = {
 
 # benches that read another bench's record
 RECORDS = {"hbm_estimates": "hbm", "hbm_second_close": "hbm_second", "hbm_fast": "hbm", "hbm_ns": "hbm",
-           "hbm_pd": "hbm", "hbm_powered": "hbm"}
+           "hbm_pd": "hbm", "hbm_powered": "hbm", "hbm_sweep": "hbm"}
 
 # benches whose record is an hbm deck's, with the discharge figures; hbm
-# also ran a second discharge with 5 nF on vdd
-DISCHARGES = {"hbm", "hbm_fast", "hbm_ns", "hbm_pd", "hbm_powered", "hbm_estimates"}
+# also ran a second discharge with 5 nF on vdd, which the recorded sweeps
+# (hbm_sweep) leave out
+DISCHARGES = {"hbm", "hbm_fast", "hbm_ns", "hbm_pd", "hbm_powered", "hbm_estimates", "hbm_sweep"}
 RAIL_LOAD = {"hbm": "hbm_rail.txt"}
 
 

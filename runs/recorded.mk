@@ -14,16 +14,19 @@ PNP_CONFIGS := whole:signoff/druvane.toml split:signoff/druvane_pnp.toml units:r
 # a log short of runs; it reads a long list of figures from the run folders
 SIM_EXIT := || echo "signoff sim exited non-zero, see the log"
 
+# hbm keeps its second discharge on 5 nF (rail_second), because its post
+# reads that record and fails without it; turn_on refuses the parameter too
+
 .PHONY: recorded rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
 recorded: rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
-# rail_second goes to hbm alone, since signoff sim refuses a parameter that
+# rail_second goes to hbm_sweep alone, since signoff sim refuses a parameter that
 # the turn_on deck does not use
 rail-sweep: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
-		--at rail_second=0 --out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
+		--out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml turn_on --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
 		--out $(RECORDED)/rail-sweep-turn-on >> $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
 	$(TABLE) $(RECORDED)/rail-sweep.log hbm peak_pad_v scr_ma tail_peak_v hold_us --count 42 \
@@ -36,7 +39,7 @@ rail-sweep: $(SIMULATED)
 level-scan: $(SIMULATED)
 	mkdir -p $(RECORDED)
 	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold --at vhbm=$(LEVELS) --at lhbm=1.5u,9u \
-		--at rail_second=0 --out $(RECORDED)/level-scan > $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT)
+		--out $(RECORDED)/level-scan > $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml hbm_pd hbm_powered --corner tt,ss_cold --at vhbm=$(MODE_LEVELS) \
 		--out $(RECORDED)/level-scan-modes > $(RECORDED)/level-scan-modes.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml hbm_ns --corner tt,ss_cold --at vhbm=$(NEGATIVE_LEVELS) \

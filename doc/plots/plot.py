@@ -104,12 +104,13 @@ def tlp_plot(runs, out):
 
 def rail_sweep_plot(log, out):
     with open(log, encoding="utf-8") as stream:
-        found = list(table.runs(stream.read().splitlines(), "hbm"))
+        found = list(table.runs(stream.read().splitlines(), "hbm_sweep", [log.parent / "rail-sweep"]))
     if not found or any(problem for *_, problem in found):
-        raise SystemExit(f"plot: {log} holds no hbm runs, or a failed one")
+        raise SystemExit(f"plot: {log} holds no hbm_sweep runs, or a failed one")
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in dict.fromkeys(corner for corner, *_ in found):
-        points = sorted((number(settings.split("=", 1)[1]), float(values["peak_pad_v"]))
+        points = sorted((number(dict(pair.split("=", 1) for pair in settings.split())["crail"]),
+                         float(values["peak_pad_v"]))
                         for name, settings, values, _ in found if name == corner)
         axis.plot(*zip(*points), "o-", label=corner)
     axis.set_xscale("log")
