@@ -330,7 +330,7 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - serious
      - d1's taps (n1) carry met1 and met2 fingers with met3 at their roots, the pad side rises
        to its own plate, and every metal run of every path is held to 150 K from the corner's
-       temperature with the kit's temperature coefficients (137 K at ff_hot at most). Levels
+       temperature with the kit's temperature coefficients (142 K at ff_hot at most). Levels
        above 2 kV print their rise in the recorded level scan.
      - rows metal of every path; ``make level-scan``
    * - 43
@@ -348,8 +348,8 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
      - serious
      - The pad route is one stated route (80 um of met5, 20 um wide) that gives both its
        resistance and its capacitance. The core is also extracted in Magic's high-capacitance
-       style and judged at ss_cold in its own configuration: 263.5 fF against 250 fF after three
-       recorded attempts, listed out of reach. The locked row reads 248.4 fF on the nominal
+       style and judged at ss_cold in its own configuration: 261.7 fF against 250 fF after three
+       recorded attempts, listed out of reach. The locked row reads 247.4 fF on the nominal
        extraction.
      - row pad_cap; row pad_cap_hrhc in ``signoff/druvane_hrhc.toml``
    * - 45

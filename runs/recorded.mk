@@ -14,32 +14,30 @@ PNP_CONFIGS := whole:signoff/druvane.toml split:signoff/druvane_pnp.toml units:r
 # a log short of runs; it reads a long list of figures from the run folders
 SIM_EXIT := || echo "signoff sim exited non-zero, see the log"
 
-# hbm keeps its second discharge on 5 nF (rail_second), because its post
-# reads that record and fails without it; turn_on refuses the parameter too
-
 .PHONY: recorded rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
 recorded: rail-sweep level-scan estimate-sweep pnp-units step-check second-zap crossings
 
-# rail_second goes to hbm_sweep alone, since signoff sim refuses a parameter that
-# the turn_on deck does not use
+# the sweeps run the hbm deck as hbm_sweep with rail_second=0, which leaves out
+# the second discharge on 5 nF; turn_on runs apart because signoff sim refuses
+# a parameter that its deck does not use
 rail-sweep: $(SIMULATED)
 	mkdir -p $(RECORDED)
-	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
-		--out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
+	$(RECORDED_SIM) runs/recorded.toml hbm_sweep --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
+		--at rail_second=0 --out $(RECORDED)/rail-sweep > $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml turn_on --corner tt,ss_cold,ff_hot --at crail=$(RAIL_LOADS) \
 		--out $(RECORDED)/rail-sweep-turn-on >> $(RECORDED)/rail-sweep.log 2>&1 $(SIM_EXIT)
-	$(TABLE) $(RECORDED)/rail-sweep.log hbm peak_pad_v scr_ma tail_peak_v hold_us --count 42 \
+	$(TABLE) $(RECORDED)/rail-sweep.log hbm_sweep peak_pad_v scr_ma tail_peak_v hold_us --count 42 \
 		--runs $(RECORDED)/rail-sweep
-	$(TABLE) $(RECORDED)/rail-sweep.log hbm d_up_peak_ma d_up_i2t_a2us d_up_ma_per_um d_up_rise_k d_up_ma_per_cut \
+	$(TABLE) $(RECORDED)/rail-sweep.log hbm_sweep d_up_peak_ma d_up_i2t_a2us d_up_ma_per_um d_up_rise_k d_up_ma_per_cut \
 		device_max_v --count 42 --runs $(RECORDED)/rail-sweep
 	$(TABLE) $(RECORDED)/rail-sweep.log turn_on below_3v3_ns on_time_ns pad_1us_v --count 42
 
 # 9 uH gives the 10 ns rise, which hbm_rise measures
 level-scan: $(SIMULATED)
 	mkdir -p $(RECORDED)
-	$(RECORDED_SIM) runs/recorded.toml hbm --corner tt,ss_cold --at vhbm=$(LEVELS) --at lhbm=1.5u,9u \
-		--out $(RECORDED)/level-scan > $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT)
+	$(RECORDED_SIM) runs/recorded.toml hbm_sweep --corner tt,ss_cold --at vhbm=$(LEVELS) --at lhbm=1.5u,9u \
+		--at rail_second=0 --out $(RECORDED)/level-scan > $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml hbm_pd hbm_powered --corner tt,ss_cold --at vhbm=$(MODE_LEVELS) \
 		--out $(RECORDED)/level-scan-modes > $(RECORDED)/level-scan-modes.log 2>&1 $(SIM_EXIT)
 	$(RECORDED_SIM) runs/recorded.toml hbm_ns --corner tt,ss_cold --at vhbm=$(NEGATIVE_LEVELS) \
@@ -48,9 +46,9 @@ level-scan: $(SIMULATED)
 		$(RECORDED_SIM) runs/recorded.toml hbm_rise --corner $$corner --at lhbm=1.5u,7.5u,9u \
 			--out $(RECORDED)/level-scan-rise/$$corner >> $(RECORDED)/level-scan.log 2>&1 $(SIM_EXIT); \
 	done
-	$(TABLE) $(RECORDED)/level-scan.log hbm peak_pad_v ipeak_ma scr_ma release_ma tail_peak_v --count 32 \
+	$(TABLE) $(RECORDED)/level-scan.log hbm_sweep peak_pad_v ipeak_ma scr_ma release_ma tail_peak_v --count 32 \
 		--runs $(RECORDED)/level-scan
-	$(TABLE) $(RECORDED)/level-scan.log hbm d1_ma_per_um d1_rise_k d1_ma_per_cut d2_rise_k d_up_ma_per_um \
+	$(TABLE) $(RECORDED)/level-scan.log hbm_sweep d1_ma_per_um d1_rise_k d1_ma_per_cut d2_rise_k d_up_ma_per_um \
 		d_up_rise_k device_max_v --count 32 --runs $(RECORDED)/level-scan
 	for bench in hbm_pd hbm_powered; do \
 		$(TABLE) $(RECORDED)/level-scan-modes.log $$bench peak_pad_mag_v d_up_peak_ma d_up_ma_per_um d_up_rise_k \

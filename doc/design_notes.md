@@ -262,7 +262,8 @@ moved the wiring between 139 and 151 fF. The diodes were then cut to what the ju
 needs and no more: d1 to 8 stripes (160 um of long edges, 8.1 mA/um), d_up to 8 stripes of
 8.75 um (140 um, 9.5 mA/um) and d_dn to 8 stripes of 8.6 um (137.6 um, 9.7 mA/um), and the pad
 route estimate to 20 um of met5. The pad is 246 fF at ss_cold on the nominal extraction
-(`signoff sim`, pad_cap). d_up as 7 stripes of 10 um first ran its riser into the trigger
+(`signoff sim`, pad_cap), and 247.4 fF with the metal added later for the hot corner
+(`signoff run`). d_up as 7 stripes of 10 um first ran its riser into the trigger
 block's met3 (DRC), because fewer stripes hold fewer via4 columns.
 
 ## The 5.2 V target at ss_cold missed by 30 mV
@@ -272,7 +273,8 @@ stripes, pad 294 fF), 5.202 V (d1 8 stripes, pad 258 fF) and 5.229 V (the commit
 246 fF) on the extracted core with the drawn metal and the silicon's temperature coefficients in
 the estimates (`signoff sim`, hbm). The smaller d1 raises its spreading estimate from 0.278 to
 0.417 ohm, and the pad capacitance has no room for a larger one, so the target stays missed at
-5.23 V, 0.27 V under the limit.
+5.23 V, 0.27 V under the limit. With the estimates' temperature coefficients the highest peak
+is now at ff_hot, 5.33 V (`signoff run`).
 
 ## NS run stalled on the tester's step
 
