@@ -33,9 +33,10 @@ rpar_dn pad_bus dn_metal {0.481*est_dn} tc1={tc1_si} tc2={tc2_si}
 * extraction leaves out, from the squares that the layout script tallies
 * beside the GDS (build/gds/druvane_core.paths): each stack's squares over
 * its layers in parallel, summed along the path, at 30 C d1 0.067, d2 0.163,
-* d_up 0.054 and d_dn 0.056 ohm. The li across each drawn tap's gap adds
+* d_up 0.054 and d_dn 0.053 ohm. The li across each drawn tap's gap adds
 * about 0.03 ohm to d1, d_up and d_dn. Each total is set as met3 squares at
 * 0.046 ohm, so the kit's metal model gives it its corner and temperature.
+* d_dn keeps the 0.056 ohm of its first, 9.4 um stripes, 3 mohm high.
 rmet_d1 d1_metal pad_string sky130_fd_pr__res_generic_m3 w=10 l={10*2.10*est_d1}
 rmet_d2 d2_metal n1_route sky130_fd_pr__res_generic_m3 w=10 l={10*3.53*est_d2}
 rmet_up up_metal pad_up sky130_fd_pr__res_generic_m3 w=10 l={10*1.82*est_up}

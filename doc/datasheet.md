@@ -276,7 +276,8 @@ the extraction is capacitance only. Each diode carries its silicon's spreading, 
 its drawn perimeter, with the carriers' mobility law (tc1 5.0e-3, tc2 8.3e-6 about 27 C), and
 its drawn metal from the layout's tally as the kit's met3 model, which follows the corner's
 sheet resistance and the metal's temperature coefficient. At 30 C the drawn metal is 0.067 ohm
-on d1, 0.163 ohm on d2, 0.054 ohm on d_up and 0.056 ohm on d_dn, and the li across each tap's
+on d1, 0.163 ohm on d2, 0.054 ohm on d_up and 0.053 ohm on d_dn (set at 0.056 ohm, from its
+first and longer stripes), and the li across each tap's
 gap adds about 0.03 ohm on d1, d_up and d_dn. The pad route is 80 um of met5, 20 um wide:
 0.11 ohm, and 17.9 fF at nominal and 21.5 fF at high capacitance, from the same route.
 
