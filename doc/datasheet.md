@@ -401,7 +401,10 @@ Each stripe takes the pad from above through two zones of stacked cuts (via1 to 
 met4 and met5 plate that holds at least 140 via4, and each tap carries the far side on a finger
 of met1 and met2, with met3 added beyond the last zone, into a bus. d_up's and d_dn's buses rise
 to met5 through a riser of at least 140 via4 and join the vdd and vss buses, which run east
-along the core. d2 is the kit's generated comb, with met3 on its anode fingers. The trigger row
+along the core. d2 is the kit's generated comb, with met3 on its anode fingers. Pad metal keeps clear of
+every VSS and VDD bus and ring, except where d_up's and d_dn's plates cross their own tap
+fingers (about 65 um2 of VDD metal under pad_up and 61 um2 of VSS metal under pad_dn), which a
+plate big enough for 140 via4 cannot avoid. The trigger row
 lies along the SCR edge, so pt and nt leave straight north. The GDS is drawn by `make gds` with
 the kit's device generators, checked by `signoff run signoff/druvane_core.toml` (DRC in KLayout
 and Magic, LVS, and the core's own row on its firing current) and extracted twice by `make
