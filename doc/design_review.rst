@@ -27,10 +27,11 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        not hundredths, and the pad passes 7 V at ss_cold.
      - blocking
      - Every diode has a spreading estimate of 70 ohm um over its drawn perimeter in
-       ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 252 um
-       and d2 840 um of perimeter. On the extracted core the peak is 5.21 V and the pad
-       capacitance 215 fF at ss_cold. With every estimate doubled the peak is 5.60 V, above the
-       limit (``make estimate-sweep``), which is listed in ``signoff/pending``.
+       ``druvane_clamp``, and the SCR's stripes the same rule on their facing edge. d1 has 168 um
+       and d2 840 um of perimeter. On the extracted core the peak is 5.23 V and the pad
+       capacitance 247.4 fF at ss_cold. With every estimate doubled, the drawn metal among them,
+       the peak is 6.06 V, above the limit (``make estimate-sweep``), which is listed in
+       ``signoff/pending``.
      - hbm and pad_cap rows; ``make estimate-sweep``
    * - 2
      - HBM tail: the SCR releases with tens of volts left on the HBM capacitor and a detector that

@@ -168,5 +168,6 @@ line is the verdict, and only SIGNOFF PASS is signed off. ngspice, OpenVAF, Magi
 (`iverilog` and `vvp`) and the SKY130 kit under `$PDK_ROOT` are needed too. `.ci/run` installs
 the rest and runs `make test`. After a sign-off run, `make results` rewrites the tables of this
 file and of the datasheet. `make plots` draws the datasheet's curves from runs at tt and from the
-recorded rail-load sweep (`make rail-sweep` first), and `make layout-plot` draws the core's PNGs
+recorded rail-load sweep (`make rail-sweep` first), with matplotlib in `python3` (`python3 -m pip
+install matplotlib`), and `make layout-plot` draws the core's PNGs
 with KLayout's Python module in `$PYTHON_EXE`.

@@ -80,9 +80,10 @@ so the chip's supply grid must strap the buses there.
 Every PS-mode row is signed off with 100 pF on VDD, the least rail load that the chip must
 provide. The recorded rail-load sweep (`make rail-sweep`, extracted core, plot under Discharge)
 shows margin below it: the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to
-10 nF, highest at 5.41 V with 20 to 30 pF at ss_cold. Above 5 nF the rail rises so slowly behind
-the turn-on step's 50 ohm that the detector does not fire at tt and ss_cold, and at 10 nF the pad
-sits at 4.4 V under a held 5 V step.
+10 nF, highest at 5.44 V with 20 pF at tt. From 5 nF d_up carries the whole 1.33 A into the rail,
+within its junction, metal and cut budgets. At 10 nF the rail rises so slowly behind the turn-on
+step's 50 ohm that the detector does not fire at tt and ss_cold, and the pad sits at 4.4 V under a
+held 5 V step.
 
 ## Results
 
@@ -422,11 +423,14 @@ from the GDS.
 
 The discharge-path resistances are estimates, stated beside each instance in `druvane_clamp` and
 swept at half and twice their value in the recorded runs (`make estimate-sweep`, extracted core).
-With all of them doubled the peak is 5.60 V at ss_cold, above the 5.5 V limit, and d_up's
-spreading estimate alone at twice gives 5.37 V. That case gates nothing and is listed in
-`signoff/pending`. A second discharge within a few ms of the first finds the rail still charged
-and fires late: 20 us after the first it peaks at 5.92 V at ss_cold (`make second-zap`), also
-listed.
+With all of them doubled, the drawn metal among them, the peak is 6.06 V at ss_cold, above the
+5.5 V limit, and the largest alone are the P-well spreading at half (5.39 V) and d1's estimate at
+twice (5.36 V). That case gates nothing and is listed in `signoff/pending`. So is the slow, hot
+crossing of the specification's ranges (ss process, 105 C, 1.98 V, high resistance and
+capacitance), where the 2 kV peak reaches 5.59 V (`make crossings`): the estimates follow the
+silicon's and the metal's temperature coefficients, and the slow process fires late. A second
+discharge within a few ms of the first finds the rail still charged and fires late: 20 us after
+the first it peaks at 5.88 V at ss_cold (`make second-zap`), also listed.
 
 The SCR compact model's own test (`make model-test`) runs it at the overview paper's geometry
 and at the clamp's. Five of its checks miss and are listed in `signoff/pending`: at the paper's

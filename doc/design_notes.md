@@ -313,3 +313,13 @@ zone's via3 and the roots start 0.35 um past them.
 The tally counted the via2 that join the tap roots' met3 to their met2 as cuts of d1's far side,
 although d1's n1 leaves on met2 and its current need not cross them, and cuts_d1 failed at
 17.9 mA per cut. Cuts that only join a parallel layer are now drawn without a tally entry.
+
+## The slow, hot crossing passed the limit
+
+With the estimates' temperature coefficients the clamp is weakest hot, and the recorded crossings
+(`make crossings`, extracted core) put the 2 kV peak at 5.59 V at the slow process, 105 C and
+1.98 V with high resistance and capacitance, against 5.33 V at ff_hot and 5.23 V at ss_cold. From
+27 to 105 C the silicon's spreading rises by 1.44 and the metal by about 1.27, and the slow
+process fires the sink later, so the overshoot grows as well. The case is not mended yet: more
+junction to lower the spreading would add pad capacitance that the locked row cannot take. It is
+listed in `signoff/pending`.
