@@ -73,6 +73,7 @@ LABELS = {
 
 # the pad capacitance on the high-capacitance extraction, a configuration of its own
 HRHC_ROW = ("pad_cap_hrhc", "pad capacitance at 0.9 V, 1 GHz, high-capacitance extraction", "ss_cold")
+HRHC_CONFIG = "druvane_hrhc.toml"
 
 # zap modes: bench and its mode, for the peak and device-voltage table
 MODES = (
@@ -251,7 +252,7 @@ def limit_text(row):
     return f"at most {number(row['max'])} {unit}"
 
 
-def row_table(rows, main, pnp, layout, hrhc):
+def row_table(rows, main, pnp, layout, hrhc_rows, hrhc):
     lines = ["| row | limit | tt | ss_cold | ff_hot | with the PNPs, worst | netlist |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -276,10 +277,13 @@ def row_table(rows, main, pnp, layout, hrhc):
         label = LABELS.get(name, name.replace("_", " "))
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
     name, label, corner = HRHC_ROW
+    matches = [row for row in hrhc_rows if row["name"] == name]
+    if len(matches) != 1:
+        raise ResultsError(f"{HRHC_CONFIG}: expected one row {name}, found {len(matches)}")
     entries = hrhc.get((name, corner))
-    value = number(max(value for value, _ in entries)) if entries else ""
+    value = number(worst(matches[0], entries)) if entries else ""
     status = "extracted, high capacitance" if entries else "not measured (signoff/pending)"
-    lines.append(f"| {label} | at most 250 fF |  | {value} |  |  | {status} |")
+    lines.append(f"| {label} | {limit_text(matches[0])} |  | {value} |  |  | {status} |")
     for label, name, unit, source in LAYOUT:
         value = f"{number(layout[name])} {unit}"
         lines.append(f"| {label} | no limit | {value} | {value} | {value} |  | {source} |")
@@ -328,19 +332,9 @@ def path_table(main_folder):
 def discharge_table(main_folder, pnp_folder):
     lines = ["| bench | figure | " + " | ".join(CORNERS) + " | " + " | ".join(f"{c} with the PNPs" for c in CORNERS) + " |",
              "|---|---|" + "---|" * (2 * len(CORNERS))]
-    cache = {}
-
-    def figure(folder, bench, corner, name):
-        key = (folder, bench, corner)
-        if key not in cache:
-            cache[key] = read_figures(folder, bench, corner)
-        if name not in cache[key]:
-            raise ResultsError(f"{folder}/spec/{bench} at {corner}: no figure {name}")
-        return cache[key][name]
-
+    figures = [FigureCache(main_folder), FigureCache(pnp_folder)]
     for bench, name, unit in DISCHARGE:
-        cells = [number(figure(folder, bench, corner, name))
-                 for folder in (main_folder, pnp_folder) for corner in CORNERS]
+        cells = [number(figure(bench, corner, name)) for figure in figures for corner in CORNERS]
         lines.append(f"| {bench} | {name} ({unit}) | " + " | ".join(cells) + " |")
     return lines
 
@@ -384,6 +378,7 @@ def main(argv=None):
         builders = {
             "results": lambda: row_table(rows, read_values(main_folder), read_values(pnp_folder),
                                          read_layout(arguments.build / CORE),
+                                         read_rows(arguments.config.parent / HRHC_CONFIG),
                                          read_values(arguments.build / HRHC)),
             "modes": lambda: mode_table(main_folder),
             "paths": lambda: path_table(main_folder),
