@@ -7,10 +7,11 @@ added four more (10 to 13). The first circuit was then reviewed as built, with i
 30). The drawn core was reviewed with its extraction (31 to 37), and the figures of rows 1, 27 and
 31 to 37 come from the extracted core where they say so. The real-number model was reviewed with
 its bench (38 to 40). The drawn core was reviewed again against every zap mode and the whole
-1.33 A (41 to 45, 47, 54 and 55); rows 46 and 48 to 53 belong to the rail clamp and the model's
-next revision, which are listed in ``signoff/pending``. Each finding is held to a test or a recorded run. Figures quoted here come from the
-schematic with the SCR model and the estimates of ``druvane_clamp``, at the corner named, from
-the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
+1.33 A (41 to 45, 47 and 54 to 56); rows 46 and 48 to 53 belong to the rail clamp and the model's
+next revision, which are listed in ``signoff/pending``. Each finding is held to a test or a
+recorded run, but 56 to turn_on runs on the extracted core that no make target repeats. Figures
+quoted here come from the schematic with the SCR model and the estimates of ``druvane_clamp``, at
+the corner named, from the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
 ``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
 
 .. list-table::
@@ -385,3 +386,9 @@ the runs named in the last column. "Both configurations" means ``signoff/druvane
        the figure was read here, so it stands as the design's budget, listed in
        ``signoff/pending``.
      - rows junction of every path
+   * - 56
+     - At 5 nF on the fast, cold crossing the detector misses the turn-on step, and a held step
+       lifts the pad past 3.3 V.
+     - minor
+     - None; the datasheet states the range.
+     - turn_on runs, outside the recorded targets

@@ -77,6 +77,19 @@ so the chip's supply grid must strap the buses there.
 | HBM level, every path within its robustness budget | 2 kV |
 | pad route from the bond pad to the core | met5, at most 80 um long and at least 20 um wide |
 
+Up to 5 nF on VDD the detector fires under the turn-on step (0 to 5 V through 50 ohm, 10 ns rise)
+at tt, ss_cold and ff_hot, the corners of the rail-load sweep below. At 5 nF on the fast, cold
+crossing (ff, -40 C, low resistance and capacitance) it does not fire, and under a held step the
+pad rises above 3.3 V. Behind the 50 ohm the 5 nF rail is at 1.19 V at 100 ns; with low
+res_high_po and MIM the detector's time constant is at its shortest, and at -40 C inv1 needs the
+most lag, so det lags the rail by at most 0.96 V and the driver never flips. The pad follows the
+rail through d_up, passes 3.3 V about 217 ns after the step starts and is at 4.16 V and rising at
+400 ns. The turn-on row still holds there (0 ns), because the rail alone keeps the pad below 3.3 V
+for the first 50 ns. A 10 ns rise taken 10-90 % does not fire either. At that crossing 1 to 4 nF
+fire, and 5 nF fires at tt at -40 C and at the hot crossings. These figures come from turn_on
+runs on the extracted core with the clamp's estimates, outside the recorded targets: no make
+target repeats them, and `make crossings` runs 100 pF only.
+
 Every PS-mode row is signed off with 100 pF on VDD, the least rail load that the chip must
 provide. The recorded rail-load sweep (`make rail-sweep`, extracted core, plot under Discharge)
 shows margin below it: the HBM peak stays at or below 5.5 V from 2 pF, the smallest load run, to

@@ -101,9 +101,11 @@ and 5 nF at ss_cold, the trigger stopped within 100 to 800 ns and the pad rose t
 1 us. Behind the step's 50 ohm a large rail rises over 100 ns or more, so ngate rises as slowly,
 and the hold's 20 ns differentiator turned that edge into less than a volt, below its inverter's
 threshold. The differentiator is now 200 ns (0.5 pF and 400 kohm). The trigger then stays on for
-the whole step up to 5 nF at every corner, with the HBM peak 3 mV higher at ss_cold and the hold
-0.2 us shorter. At 10 nF the rail rises over 500 ns and det follows it within a threshold at tt
-and ss_cold, so the detector does not fire at all. The datasheet states that range.
+the whole step up to 5 nF at tt, ss_cold and ff_hot, the corners that the sweep ran, with the HBM
+peak 3 mV higher at ss_cold and the hold 0.2 us shorter. At 10 nF the rail rises over 500 ns and
+det follows it within a threshold at tt and ss_cold, so the detector does not fire at all. The
+same happens at 5 nF on the fast, cold crossing, which the sweep did not run. The datasheet's
+Operating conditions state both.
 
 ## Power-up ramp fired the sink
 
