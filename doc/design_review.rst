@@ -11,8 +11,9 @@ its bench (38 to 40). The drawn core was reviewed again against every zap mode a
 next revision, which are listed in ``signoff/pending``. Each finding is held to a test or a
 recorded run, but 56 to turn_on runs on the extracted core that no make target repeats. Figures
 quoted here come from the schematic with the SCR model and the estimates of ``druvane_clamp``, at
-the corner named, from the runs named in the last column. "Both configurations" means ``signoff/druvane.toml`` and
-``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the P+/N-well diodes.
+the corner named, from the runs named in the last column. "Both configurations" means
+``signoff/druvane.toml`` and ``signoff/druvane_pnp.toml``, which splits in the vertical PNPs of the
+P+/N-well diodes.
 
 .. list-table::
    :header-rows: 1

@@ -98,14 +98,13 @@ every load is within every budget. The largest device voltage comes at ff_hot at
 | 5 nF | 911.0 ns | 871.8 ns | 945.1 ns | 2.832 V | 3.133 V | 2.460 V |
 | 10 nF | 0 | 0 | 6.6 ns | 4.412 V | 4.438 V | 2.460 V |
 
-The time to below 3.3 V reads 0 ns at every load and corner of the sweep. Up to 5 nF the clamp
-fires on the turn-on step at tt, ss_cold and ff_hot, the only corners that the sweep runs, and the
-hold keeps it on for the whole microsecond. At 10 nF the rail rises over 500
-ns behind the step's 50 ohm, and at tt and ss_cold det follows it within a threshold and the
-detector does not fire, so the pad sits at 4.4 V under the held 5 V step. At ff_hot it fires
-briefly (6.6 ns of on-time) and the SCR stays latched, so the pad sits at the latched 2.46 V. The
-turn-on figure does not show the difference, because the large rail alone holds the pad below 3.3 V
-for the first 50 ns.
+The time to below 3.3 V reads 0 ns at every load and corner of the sweep. Up to 5 nF the clamp fires
+on the turn-on step at tt, ss_cold and ff_hot, the only corners that the sweep runs, and the hold
+keeps it on for the whole microsecond. At 10 nF the rail rises over 500 ns behind the step's 50 ohm,
+and at tt and ss_cold det follows it within a threshold and the detector does not fire, so the pad
+sits at 4.4 V under the held 5 V step. At ff_hot it fires briefly (6.6 ns of on-time) and the SCR
+stays latched, so the pad sits at the latched 2.46 V. The turn-on figure does not show the
+difference, because the large rail alone holds the pad below 3.3 V for the first 50 ns.
 
 ## HBM level
 
@@ -298,8 +297,8 @@ transistors, with no mismatch (`runs/crossings.toml`). The PS-mode benches (hbm,
 and hbm_ns leave VDD floating and hbm_pd grounds it, so only process and temperature change them.
 hbm_powered holds VDD at 1.98 V at every crossing, and the holding bench runs at 105 C at every
 crossing. Every deck keeps its 100 pF rail load at every crossing (on VSS in hbm_pd; hbm_powered
-has 1 nF of decoupling), so no crossing ran the turn-on step on a larger rail. Every figure in this section
-comes from that target.
+has 1 nF of decoupling), so no crossing ran the turn-on step on a larger rail. Every figure in this
+section comes from that target.
 
 | block | bench and figure |
 |---|---|
